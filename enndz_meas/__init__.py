@@ -1,0 +1,1 @@
+"""Measurements of the ENNDZ benches from ngspice raw files."""

@@ -1,0 +1,53 @@
+"""python3 -m enndz_meas BENCH [RAW]: prints the bench's figures as name = value."""
+
+import os
+import sys
+
+import numpy as np
+
+from . import figures, stimuli
+from .charge import MeasureError
+from .raw import RawError, read_raw, vector
+
+
+def measure(bench, plot):
+    time = vector(plot, "time")
+    v = lambda name: vector(plot, f"v({name})")
+    i = lambda name: vector(plot, f"i({name})")
+    if bench == "loop":
+        return figures.loop_figures(time, v("ref_ip"), i("vssf_meter"))
+    if bench == "deadzone":
+        return figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
+    if bench == "frequency":
+        return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
+    if bench == "ripple":
+        supply = v("vdd")
+        return figures.ripple_figures(time, v("ref_ip"), v("vctrl"), i("vdd_meter"), float(np.max(supply)))
+    if bench == "testmode":
+        return figures.testmode_figures(time, i("vctrl_meter"), i("pad_meter"), stimuli.testmode_sequence()[1])
+    if bench == "mismatch":
+        return figures.mismatch_figures(time, v("cpout"), i("vcp_meter"), stimuli.mismatch_sequence()[1])
+    if bench == "startup":
+        supply = v("vdd")
+        return figures.startup_figures(time, supply, i("vcore_meter"), v("dummy"), v("cpout"), float(np.max(supply)))
+    raise MeasureError(f"unknown bench {bench}")
+
+
+def main(argv):
+    if len(argv) not in (1, 2):
+        print(__doc__, file=sys.stderr)
+        return 2
+    bench = argv[0]
+    path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{bench}.raw")
+    try:
+        result = measure(bench, read_raw(path))
+    except (RawError, MeasureError) as error:
+        print(f"enndz_meas {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

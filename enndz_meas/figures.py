@@ -1,0 +1,225 @@
+"""Figures of the benches, from the vectors of one run."""
+
+import numpy as np
+
+from . import schedule as s
+from .charge import MeasureError, cumulative_charge, rising_edges, window_charges, window_mean
+
+
+def threshold(signal):
+    return 0.5 * (np.max(signal) + np.min(signal))
+
+
+def ref_centres(time, ref, count):
+    edges = rising_edges(time, ref, threshold(ref))
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} REF edges, {count} needed")
+    return edges[:count]
+
+
+def phase_charges(time, ref, current, phases):
+    """Charge of the second window of each held phase, keyed by phase."""
+    centres = ref_centres(time, ref, len(phases))
+    charges = window_charges(time, current, centres, s.PERIOD)
+    result = {}
+    for index in range(1, len(phases)):
+        if phases[index] == phases[index - 1] and (index < 2 or phases[index - 2] != phases[index]):
+            result[phases[index]] = charges[index]
+    return result
+
+
+def gain_figures(charges):
+    """Dead-zone ratios and static phase offset from charge per phase."""
+    if 0 not in charges:
+        raise MeasureError("no zero-phase window")
+    zero = charges[0]
+
+    def gain(phase):
+        if phase not in charges:
+            raise MeasureError(f"no window at {phase * 1e12:g} ps")
+        return (charges[phase] - zero) / phase
+
+    large = [50e-12, 100e-12, 150e-12, 200e-12]
+    up_mean = np.mean([gain(phase) for phase in large])
+    dn_mean = np.mean([gain(-phase) for phase in large])
+    if up_mean <= 0 or dn_mean <= 0:
+        raise MeasureError(f"pump gain has the wrong sign (up {up_mean:.3g}, dn {dn_mean:.3g} A)")
+    figures = {
+        "ratio_up": gain(10e-12) / up_mean,
+        "ratio_dn": gain(-10e-12) / dn_mean,
+        "gain_up_ua": up_mean * 1e6,
+        "gain_dn_ua": dn_mean * 1e6,
+        "q0_fc": zero * 1e15,
+        "spo_ps": -zero / (0.5 * (up_mean + dn_mean)) * 1e12,
+    }
+    if 2e-12 in charges and -2e-12 in charges:
+        figures["ratio_2ps_up"] = gain(2e-12) / up_mean
+        figures["ratio_2ps_dn"] = gain(-2e-12) / dn_mean
+    return figures
+
+
+def loop_figures(plot_time, ref, vssf_current):
+    charges = phase_charges(plot_time, ref, vssf_current, s.LOOP_PHASES)
+    kpd = (charges[100e-12] - charges[-100e-12]) / 200e-12
+    return {"kpd_ua": kpd * 1e6, "q0_fc": charges[0] * 1e15}
+
+
+def quiet_mask(time, centres, guard):
+    """True where no REF edge is within guard, so no pulse is under way."""
+    mask = np.ones_like(time, dtype=bool)
+    for centre in centres:
+        mask &= np.abs(time - centre) > guard
+    return mask
+
+
+def deadzone_figures(time, ref, current, dummy, cpout):
+    charges = phase_charges(time, ref, current, s.DEADZONE_PHASES)
+    figures = gain_figures(charges)
+    centres = ref_centres(time, ref, len(s.DEADZONE_PHASES))
+    start, stop = centres[0] - s.PERIOD / 2, centres[-1] + s.PERIOD / 2
+    span = (time >= start) & (time <= stop)
+    mask = quiet_mask(time, centres, 2e-9) & span
+    if not mask.any():
+        raise MeasureError("no time between pulses")
+    error = dummy - cpout
+    figures["dummy_error_mv"] = _masked_mean(time, error, mask) * 1e3
+    return figures
+
+
+def _masked_mean(time, signal, mask):
+    weights = np.zeros_like(time)
+    step = np.diff(time)
+    inside = mask[1:] & mask[:-1]
+    weights[1:] += np.where(inside, step / 2, 0)
+    weights[:-1] += np.where(inside, step / 2, 0)
+    if weights.sum() <= 0:
+        raise MeasureError("empty averaging mask")
+    return float(np.sum(weights * signal) / weights.sum())
+
+
+def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_CYCLES):
+    """Cycles whose net charge has the sign of the frequency error."""
+    centres = ref_centres(time, ref, cycles)
+    fb_edges = rising_edges(time, fb, threshold(fb))
+    if len(fb_edges) < 3:
+        raise MeasureError("too few FB edges")
+    ref_period = np.mean(np.diff(centres))
+    fb_period = np.mean(np.diff(fb_edges))
+    if abs(fb_period - ref_period) < 1e-4 * ref_period:
+        raise MeasureError("REF and FB have the same frequency")
+    expected = 1.0 if fb_period > ref_period else -1.0
+    charges = window_charges(time, current, centres, ref_period)
+    correct = int(np.sum(np.sign(charges) == expected))
+    counts = np.array([np.sum((fb_edges >= c - ref_period / 2) & (fb_edges < c + ref_period / 2)) for c in centres])
+    slips = np.nonzero(counts != 1)[0]
+    figures = {
+        "correct_cycles": correct,
+        "start_phase_ps": (fb_edges[0] - centres[0]) * 1e12,
+        "fb_period_ns": fb_period * 1e9,
+        "worst_charge_fc": float(np.min(charges * expected)) * 1e15,
+        "dummy_peak_mv": float(np.max(np.abs(dummy - cpout))) * 1e3,
+    }
+    if len(slips):
+        after = min(slips[0] + 1, cycles - 1)
+        figures["slip_cycle"] = int(slips[0])
+        figures["charge_after_slip_fc"] = charges[after] * 1e15
+    else:
+        figures["slip_cycle"] = -1
+    return figures
+
+
+def ripple_figures(time, ref, vctrl, supply_current, vdd, cycles=s.RIPPLE_CYCLES, measured=s.RIPPLE_MEASURED):
+    """In-cycle peak-to-peak on the filter node and supply power over the last cycles.
+
+    Each window's straight line from its first to its last value is removed first, because the slow
+    settling of the filter is drift and not ripple.
+    """
+    centres = ref_centres(time, ref, cycles)
+    worst = 0.0
+    for centre in centres[-measured:]:
+        start, stop = centre - s.PERIOD / 2, centre + s.PERIOD / 2
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise MeasureError("too few points in a ripple window")
+        t, v = time[inside], vctrl[inside]
+        line = v[0] + (v[-1] - v[0]) * (t - t[0]) / (t[-1] - t[0])
+        worst = max(worst, float(np.max(v - line) - np.min(v - line)))
+    start = centres[-measured] - s.PERIOD / 2
+    stop = centres[-1] + s.PERIOD / 2
+    power = window_mean(time, supply_current, start, stop) * vdd
+    return {"vpp_mv": worst * 1e3, "power_uw": power * 1e6}
+
+
+def segment_mean(time, signal, centre_index, cycles, average):
+    stop = s.ref_edge(centre_index + cycles) - s.PERIOD / 2
+    return window_mean(time, signal, stop - average, stop)
+
+
+def testmode_figures(time, loop_current, pad_current, segments):
+    """Pad current against in-loop current, forced UP and forced DN."""
+    spans = {name: (first, cycles) for name, first, cycles in segments}
+    means = {}
+    for name, current in (("loop_up", loop_current), ("loop_dn", loop_current),
+                          ("pad_up", pad_current), ("pad_dn", pad_current)):
+        first, cycles = spans[name]
+        means[name] = segment_mean(time, current, first, cycles, s.TESTMODE_AVERAGE)
+    errors = {}
+    for side in ("up", "dn"):
+        loop = means[f"loop_{side}"]
+        if abs(loop) < 1e-6:
+            raise MeasureError(f"forced {side} gives no in-loop current")
+        errors[side] = (means[f"pad_{side}"] - loop) / loop * 100
+    worst = max(errors.values(), key=abs)
+    first, cycles = spans["leave"]
+    leave_start = s.ref_edge(first) - s.PERIOD / 2
+    leave_stop = s.ref_edge(first + cycles) - s.PERIOD / 2
+    total = cumulative_charge(time, loop_current)
+    exit_charge = np.interp(leave_stop, time, total) - np.interp(leave_start, time, total)
+    return {
+        "error_pct": worst,
+        "error_up_pct": errors["up"],
+        "error_dn_pct": errors["dn"],
+        "loop_up_ua": means["loop_up"] * 1e6,
+        "loop_dn_ua": means["loop_dn"] * 1e6,
+        "exit_charge_fc": exit_charge * 1e15,
+        "vctrl_step_mv": exit_charge / 10e-12 * 1e3,
+    }
+
+
+def mismatch_figures(time, cpout, current, windows, points=57):
+    """Worst |Iup - Idn| over their mean along the output ramp, in percent."""
+    levels = np.linspace(s.MISMATCH_LOW + 0.002, s.MISMATCH_HIGH - 0.002, points)
+    traces = {}
+    for side, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise MeasureError(f"too few points on the {side} ramp")
+        v, i = cpout[inside], current[inside]
+        order = np.argsort(v)
+        if v[order][0] > levels[0] or v[order][-1] < levels[-1]:
+            raise MeasureError(f"the {side} ramp does not span the output range")
+        traces[side] = np.interp(levels, v[order], i[order])
+    up, dn = traces["up"], -traces["dn"]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise MeasureError("a forced state gives current of the wrong sign")
+    error = np.abs(up - dn) / (0.5 * (up + dn)) * 100
+    worst = int(np.argmax(error))
+    return {"worst_pct": float(error[worst]), "worst_at_v": float(levels[worst]),
+            "iup_ua": float(np.interp(0.55, levels, up)) * 1e6, "idn_ua": float(np.interp(0.55, levels, dn)) * 1e6}
+
+
+def startup_figures(time, vdd_node, pump_current, dummy, cpout, vdd):
+    """Time from the supply at 90 percent to the pump current within 2 percent and DUMMY within 10 mV."""
+    ramp = rising_edges(time, vdd_node, 0.9 * vdd)
+    if not len(ramp):
+        raise MeasureError("supply never reaches 90 percent")
+    tail = time >= time[-1] - 100e-9
+    final = float(np.mean(pump_current[tail]))
+    if abs(final) < 10e-6:
+        raise MeasureError(f"pump current {final * 1e6:.3g} uA at the end")
+    bad = (np.abs(pump_current - final) > 0.02 * abs(final)) | (np.abs(dummy - cpout) > 10e-3)
+    bad &= time >= ramp[0]
+    last_bad = time[np.nonzero(bad)[0][-1]] if bad.any() else ramp[0]
+    if last_bad >= time[-1] - 100e-9:
+        raise MeasureError("not settled before the end of the run")
+    return {"settle_us": (last_bad - ramp[0]) * 1e6, "final_ua": final * 1e6}

@@ -1,0 +1,100 @@
+"""Reader for ngspice raw files, binary and ASCII."""
+
+import numpy as np
+
+
+class RawError(Exception):
+    pass
+
+
+def _parse_header(lines, path):
+    fields = {}
+    names = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        index += 1
+        if line.startswith("Variables:"):
+            count = int(fields.get("no. variables", -1))
+            if count <= 0:
+                raise RawError(f"{path}: variable count missing before the variable list")
+            for _ in range(count):
+                if index >= len(lines):
+                    raise RawError(f"{path}: variable list cut short")
+                parts = lines[index].split()
+                index += 1
+                if len(parts) < 3 or not parts[0].isdigit():
+                    raise RawError(f"{path}: unreadable variable line {lines[index - 1]!r}")
+                names.append(parts[1].lower())
+            return fields, names, index
+        if ":" not in line:
+            raise RawError(f"{path}: unreadable header line {line!r}")
+        key, value = line.split(":", 1)
+        fields[key.strip().lower()] = value.strip()
+    raise RawError(f"{path}: no variable list")
+
+
+def read_raw(path):
+    """Return the first plot of a raw file as a dict of numpy arrays keyed by lower-case name."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise RawError(f"{path}: {error}") from None
+    for marker in (b"Binary:\n", b"Values:\n"):
+        cut = data.find(marker)
+        if cut >= 0:
+            break
+    else:
+        raise RawError(f"{path}: no Binary: or Values: section")
+    try:
+        header = data[:cut].decode("ascii")
+    except UnicodeDecodeError:
+        raise RawError(f"{path}: header is not text") from None
+    fields, names, _ = _parse_header(header.splitlines(), path)
+    try:
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: point count missing") from None
+    if points <= 0:
+        raise RawError(f"{path}: no points")
+    if "complex" in fields.get("flags", "").lower():
+        raise RawError(f"{path}: complex plots are not read")
+    body = data[cut + len(marker):]
+    width = len(names)
+    if marker == b"Binary:\n":
+        need = points * width * 8
+        if len(body) < need:
+            raise RawError(f"{path}: truncated, {len(body)} of {need} data bytes")
+        table = np.frombuffer(body[:need], dtype="<f8").reshape(points, width)
+    else:
+        table = _parse_values(body, points, width, path)
+    if not np.all(np.isfinite(table)):
+        raise RawError(f"{path}: data holds a non-finite value")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def _parse_values(body, points, width, path):
+    tokens = body.decode("ascii", errors="replace").split()
+    table = np.empty((points, width))
+    position = 0
+    try:
+        for point in range(points):
+            if int(tokens[position]) != point:
+                raise RawError(f"{path}: point {point} out of order")
+            position += 1
+            for column in range(width):
+                table[point, column] = float(tokens[position].split(",")[0])
+                position += 1
+    except IndexError:
+        raise RawError(f"{path}: truncated at point {point}") from None
+    except ValueError:
+        raise RawError(f"{path}: unreadable value near point {point}") from None
+    return table
+
+
+def vector(plot, name):
+    key = name.lower()
+    if key not in plot:
+        raise RawError(f"vector {name} missing, have {sorted(plot)}")
+    return plot[key]

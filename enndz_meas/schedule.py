@@ -1,0 +1,37 @@
+"""Timing of the benches' stimuli, shared by the stimulus writer and the measurements."""
+
+PERIOD = 25e-9
+EDGE = 50e-12
+FIRST_REF = 20e-9
+HOLD_RELEASE = 2e-9
+
+LOOP_PHASES = [0, 0, 100e-12, 100e-12, -100e-12, -100e-12]
+
+DEADZONE_POINTS = [0, 2e-12, -2e-12, 10e-12, -10e-12, 50e-12, -50e-12, 100e-12, -100e-12,
+                   150e-12, -150e-12, 200e-12, -200e-12]
+DEADZONE_SETTLE = 2
+DEADZONE_PHASES = [0] * DEADZONE_SETTLE + [phase for phase in DEADZONE_POINTS for _ in range(2)]
+
+FREQUENCY_CYCLES = 120
+FREQUENCY_START = {"slow": 152.5e-12, "fast": -150e-12}
+
+RIPPLE_CYCLES = 24
+RIPPLE_MEASURED = 8
+
+# forced-state ramps of the output, each preceded by a settling time
+MISMATCH_SETTLE = 60e-9
+MISMATCH_RAMP = 200e-9
+MISMATCH_LOW = 0.40
+MISMATCH_HIGH = 0.68
+
+# test mode: (name, start, stop) of the averaging windows, and the control edges
+TESTMODE_SEGMENT = 300e-9
+TESTMODE_AVERAGE = 100e-9
+
+
+def ref_edge(index):
+    return FIRST_REF + index * PERIOD
+
+
+def window_centre(index):
+    return ref_edge(index)

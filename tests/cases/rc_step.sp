@@ -1,0 +1,13 @@
+rc step for the raw-file reader tests
+v1 in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 1p
+.tran 20p 6n
+.control
+set filetype=binary
+run
+write rc_step.raw v(in) v(out) i(v1)
+set filetype=ascii
+write rc_step_ascii.raw v(in) v(out) i(v1)
+.endc
+.end

@@ -1,0 +1,51 @@
+"""Pulse trains of known charge, and raw files written from them."""
+
+import numpy as np
+
+from enndz_meas import schedule as s
+
+
+def grid(stop, step=1e-12):
+    return np.arange(0.0, stop, step)
+
+
+def clock(time, edges, vdd=1.2, width=s.PERIOD / 2, ramp=s.EDGE):
+    signal = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / ramp, 0, 1)
+        fall = np.clip((time - edge - width) / ramp, 0, 1)
+        signal += vdd * (rise - fall)
+    return signal
+
+
+def pump(time, ref_edges, phases, up=100e-6, dn=100e-6, overlap=150e-12, up_first_delay=0.0):
+    """Pump current: the leading edge starts its pulse, both end overlap after the lagging edge."""
+    current = np.zeros_like(time)
+    for edge, phase in zip(ref_edges, phases):
+        fb = edge + phase
+        end = max(edge, fb) + overlap
+        current += up * ((time >= edge + up_first_delay) & (time < end))
+        current -= dn * ((time >= fb) & (time < end))
+    return current
+
+
+def write_raw(path, vectors, ascii=False, cut=None):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    table = np.column_stack([vectors[name] for name in names])
+    if ascii:
+        lines = []
+        for number, row in enumerate(table):
+            lines.append(f" {number}\t{row[0]:.15e}")
+            lines += [f"\t{value:.15e}" for value in row[1:]]
+        body = ("Values:\n" + "\n".join(lines) + "\n").encode()
+    else:
+        body = b"Binary:\n" + table.astype("<f8").tobytes()
+    data = ("\n".join(header) + "\n").encode() + body
+    if cut is not None:
+        data = data[:cut]
+    with open(path, "wb") as handle:
+        handle.write(data)

@@ -1,0 +1,182 @@
+import numpy as np
+import pytest
+
+from enndz_meas import figures, schedule as s, stimuli
+from enndz_meas.charge import MeasureError, rising_edges, window_charges
+from synthetic import clock, grid, pump
+
+PHI = 100e-12
+
+
+def train(phases, up=100e-6, dn=100e-6, overlap=150e-12):
+    edges = [s.ref_edge(index) for index in range(len(phases) + 1)]
+    time = grid(edges[-1] + s.PERIOD, 0.5e-12)
+    return time, clock(time, edges), pump(time, edges[:-1], phases, up, dn, overlap)
+
+
+@pytest.mark.parametrize("up, dn", [(100e-6, 100e-6), (110e-6, 90e-6), (90e-6, 110e-6)])
+@pytest.mark.parametrize("phase", [PHI, -PHI, 7e-12, -230e-12])
+def test_window_charge_of_a_pulse_train(up, dn, phase):
+    overlap = 150e-12
+    time, ref, current = train([phase] * 4, up, dn, overlap)
+    centres = rising_edges(time, ref, 0.6)[:4]
+    charges = window_charges(time, current, centres, s.PERIOD)
+    # the leading side is on for |phase| + overlap, the lagging one for overlap
+    if phase > 0:
+        expected = up * (phase + overlap) - dn * overlap
+    else:
+        expected = up * overlap - dn * (-phase + overlap)
+    assert charges == pytest.approx([expected] * 4, rel=1e-2, abs=1e-16)
+
+
+def test_windows_are_centred_on_ref_edges():
+    # a DN pulse that starts 1 ns before the next REF edge belongs to the next window
+    time, ref, current = train([0, 0, 0])
+    current = current - 100e-6 * ((time >= s.ref_edge(1) - 1e-9) & (time < s.ref_edge(1) - 0.9e-9))
+    centres = rising_edges(time, ref, 0.6)[:3]
+    charges = window_charges(time, current, centres, s.PERIOD)
+    assert charges[0] == pytest.approx(0, abs=1e-17)
+    assert charges[1] == pytest.approx(-10e-15, rel=2e-3)
+
+
+def test_window_outside_run_fails():
+    time, ref, current = train([0, 0])
+    with pytest.raises(MeasureError):
+        window_charges(time, current, [time[-1]], s.PERIOD)
+
+
+def charges_from_model(up=100e-6, dn=100e-6, dead=0.0, q0=0.0):
+    result = {}
+    for phase in s.DEADZONE_POINTS:
+        magnitude = max(abs(phase) - dead, 0)
+        result[phase] = q0 + (up * magnitude if phase > 0 else -dn * magnitude)
+    return result
+
+
+def test_gain_figures_linear_pump():
+    figures_ = figures.gain_figures(charges_from_model(q0=-0.5e-15))
+    assert figures_["ratio_up"] == pytest.approx(1)
+    assert figures_["ratio_dn"] == pytest.approx(1)
+    assert figures_["ratio_2ps_up"] == pytest.approx(1)
+    assert figures_["spo_ps"] == pytest.approx(5.0)
+    assert figures_["gain_up_ua"] == pytest.approx(100)
+
+
+@pytest.mark.parametrize("up, dn", [(120e-6, 80e-6), (80e-6, 120e-6)])
+def test_gain_figures_unequal_currents_and_dead_zone(up, dn):
+    dead = 5e-12
+    result = figures.gain_figures(charges_from_model(up, dn, dead=dead))
+    large = np.mean([(p - dead) / p for p in (50e-12, 100e-12, 150e-12, 200e-12)])
+    assert result["ratio_up"] == pytest.approx(0.5 / large)
+    assert result["ratio_dn"] == pytest.approx(0.5 / large)
+    assert result["gain_up_ua"] == pytest.approx(up * 1e6 * large)
+    assert result["gain_dn_ua"] == pytest.approx(dn * 1e6 * large)
+
+
+def test_gain_figures_catch_a_swapped_sign():
+    swapped = {phase: -charge for phase, charge in charges_from_model().items()}
+    with pytest.raises(MeasureError, match="wrong sign"):
+        figures.gain_figures(swapped)
+
+
+def test_deadzone_from_pulse_train():
+    time, ref, current = train(s.DEADZONE_PHASES, up=104e-6, dn=96e-6)
+    flat = np.full_like(time, 0.55)
+    result = figures.deadzone_figures(time, ref, current, flat + 1e-3, flat)
+    assert result["ratio_up"] == pytest.approx(1, abs=0.01)
+    assert result["ratio_dn"] == pytest.approx(1, abs=0.01)
+    assert result["gain_up_ua"] == pytest.approx(104, rel=0.01)
+    assert result["gain_dn_ua"] == pytest.approx(96, rel=0.01)
+    # overlap charge (104 - 96) uA x 150 ps = 1.2 fC at zero phase
+    assert result["q0_fc"] == pytest.approx(1.2, rel=0.01)
+    assert result["spo_ps"] == pytest.approx(-12, rel=0.01)
+    assert result["dummy_error_mv"] == pytest.approx(1, rel=1e-6)
+
+
+def test_loop_kpd():
+    time, ref, current = train(s.LOOP_PHASES, up=95e-6, dn=105e-6)
+    result = figures.loop_figures(time, ref, current)
+    assert result["kpd_ua"] == pytest.approx(100, rel=2e-3)
+
+
+def frequency_case(offset, bad_cycle=None):
+    period_fb = s.PERIOD * (1 - offset)
+    start = s.FREQUENCY_START["slow" if offset < 0 else "fast"]
+    cycles = 30
+    ref_edges = [s.ref_edge(k) for k in range(cycles + 2)]
+    fb_edges = [s.ref_edge(0) + start + k * period_fb for k in range(cycles + 2)]
+    time = grid(ref_edges[-1], 1e-12)
+    ref, fb = clock(time, ref_edges), clock(time, fb_edges)
+    sign = 1 if offset < 0 else -1
+    current = np.zeros_like(time)
+    for k, edge in enumerate(ref_edges[:-1]):
+        value = sign * 50e-6 if k != bad_cycle else -sign * 50e-6
+        current += value * ((time >= edge) & (time < edge + 1e-9))
+    flat = np.full_like(time, 0.55)
+    return figures.frequency_figures(time, ref, fb, current, flat, flat, cycles=cycles)
+
+
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+def test_frequency_counts_correct_cycles(offset):
+    assert frequency_case(offset)["correct_cycles"] == 30
+    assert frequency_case(offset, bad_cycle=7)["correct_cycles"] == 29
+    start = frequency_case(offset)["start_phase_ps"]
+    assert start == pytest.approx(152.5 if offset < 0 else -150, abs=1)
+
+
+def test_ripple_removes_drift_and_reads_peak_to_peak():
+    cycles = 12
+    edges = [s.ref_edge(k) for k in range(cycles + 1)]
+    time = grid(edges[-1] + s.PERIOD, 5e-12)
+    ref = clock(time, edges)
+    kick = sum(np.where((time > e) & (time < e + 1e-9), 2e-3, 0) for e in edges)
+    vctrl = 0.55 + 1e-3 * time / 1e-7 + kick
+    current = np.full_like(time, 200e-6)
+    result = figures.ripple_figures(time, ref, vctrl, current, 1.2, cycles=cycles, measured=4)
+    assert result["vpp_mv"] == pytest.approx(2.0, rel=0.02)
+    assert result["power_uw"] == pytest.approx(240, rel=1e-6)
+
+
+@pytest.mark.parametrize("pad_up, pad_dn, worst", [(102e-6, -97e-6, -3.0), (98e-6, -101e-6, -2.0)])
+def test_testmode_picks_the_larger_error(pad_up, pad_dn, worst):
+    _, segments = stimuli.testmode_sequence()
+    stop = s.ref_edge(segments[-1][1] + segments[-1][2]) + s.PERIOD
+    time = grid(stop, 50e-12)
+    loop = np.zeros_like(time)
+    pad = np.zeros_like(time)
+    values = {"loop_up": 100e-6, "loop_dn": -100e-6, "pad_up": pad_up, "pad_dn": pad_dn}
+    for name, first, cycles in segments[:4]:
+        inside = (time >= s.ref_edge(first)) & (time < s.ref_edge(first + cycles) - s.PERIOD / 2)
+        (loop if name.startswith("loop") else pad)[inside] = values[name]
+    result = figures.testmode_figures(time, loop, pad, segments)
+    assert result["error_pct"] == pytest.approx(worst, rel=1e-3)
+
+
+@pytest.mark.parametrize("up, dn", [(101e-6, 97e-6), (97e-6, 101e-6)])
+def test_mismatch_worst_over_ramp(up, dn):
+    _, windows = stimuli.mismatch_sequence()
+    time = grid(windows["dn"][1], 50e-12)
+    cpout = np.full_like(time, s.MISMATCH_LOW)
+    current = np.zeros_like(time)
+    for side, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        ramp = (time[inside] - start) / (stop - start)
+        cpout[inside] = s.MISMATCH_LOW + ramp * (s.MISMATCH_HIGH - s.MISMATCH_LOW)
+        # the error grows toward the top of the ramp
+        value = (up if side == "up" else -dn) * (1 + (0.02 * ramp if side == "up" else 0))
+        current[inside] = value
+    result = figures.mismatch_figures(time, cpout, current, windows)
+    top = up * (1 + 0.02 * (s.MISMATCH_HIGH - 0.002 - s.MISMATCH_LOW) / (s.MISMATCH_HIGH - s.MISMATCH_LOW))
+    expected = max(abs(up - dn) / ((up + dn) / 2), abs(top - dn) / ((top + dn) / 2)) * 100
+    assert result["worst_pct"] == pytest.approx(expected, rel=0.01)
+
+
+def test_startup_settle_time():
+    time = grid(4e-6, 1e-9)
+    vdd = np.clip(time / 1e-6, 0, 1) * 1.2
+    pump_current = np.where(time < 1.6e-6, 50e-6, 100e-6)
+    flat = np.full_like(time, 0.55)
+    result = figures.startup_figures(time, vdd, pump_current, flat, flat, 1.2)
+    assert result["settle_us"] == pytest.approx(1.6 - 0.9, abs=0.01)
+    with pytest.raises(MeasureError):
+        figures.startup_figures(time, vdd * 0.5, pump_current, flat, flat, 1.2)

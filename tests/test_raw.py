@@ -1,0 +1,73 @@
+import pathlib
+
+import numpy as np
+import pytest
+
+from enndz_meas.raw import RawError, read_raw, vector
+from synthetic import write_raw
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_reads_ngspice_binary_and_ascii_alike():
+    binary = read_raw(CASES / "rc_step.raw")
+    text = read_raw(CASES / "rc_step_ascii.raw")
+    assert sorted(binary) == ["i(v1)", "time", "v(in)", "v(out)"]
+    assert np.allclose(binary["v(out)"], text["v(out)"], atol=1e-9)
+    # rc of 1 ns, step at 1.1 ns: out at 6 ns is 1 - exp(-4.9)
+    assert vector(binary, "V(OUT)")[-1] == pytest.approx(1 - np.exp(-4.9), abs=2e-3)
+    assert np.all(np.diff(binary["time"]) > 0)
+
+
+def test_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(x)": 2 * time})
+    plot = read_raw(tmp_path / "a.raw")
+    assert np.array_equal(plot["v(x)"], 2 * time)
+
+
+@pytest.mark.parametrize("keep", [0.99, 0.5, 0.2])
+def test_truncated_ngspice_file_fails(tmp_path, keep):
+    data = (CASES / "rc_step.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: int(len(data) * keep)])
+    with pytest.raises(RawError, match="truncated|variable|Binary"):
+        read_raw(cut)
+
+
+def test_truncated_ascii_file_fails(tmp_path):
+    data = (CASES / "rc_step_ascii.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[: len(data) - 200])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(cut)
+
+
+def test_garbled_files_fail(tmp_path):
+    good = (CASES / "rc_step.raw").read_bytes()
+    cases = {
+        "no_points": good.replace(b"No. Points: 314", b"No. Points: abc"),
+        "bad_header": good.replace(b"Flags: real", b"Flags real"),
+        "no_data": good.replace(b"Binary:\n", b"Garbage:\n"),
+        "bad_variable": good.replace(b"\t2\tv(out)\tvoltage", b"\tx\tv(out)\tvoltage"),
+        "empty": b"",
+    }
+    for name, data in cases.items():
+        path = tmp_path / f"{name}.raw"
+        path.write_bytes(data)
+        with pytest.raises(RawError):
+            read_raw(path)
+
+
+def test_non_finite_data_fails(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write_raw(tmp_path / "nan.raw", {"time": time, "v(x)": np.array([0, 1, np.nan, 0, 0])})
+    with pytest.raises(RawError, match="non-finite"):
+        read_raw(tmp_path / "nan.raw")
+
+
+def test_missing_file_and_vector(tmp_path):
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "absent.raw")
+    with pytest.raises(RawError, match="missing"):
+        vector(read_raw(CASES / "rc_step.raw"), "v(nothere)")
