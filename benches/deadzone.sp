@@ -1,0 +1,35 @@
+ENNDZ deadzone bench: charge per cycle against phase error, output held at 0.55 V
+.include circuit/enndz_core.sp
+.include benches/stimuli/deadzone.inc
+
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+xbuf_ref ref_ip ref_src vdd_logic 0 sg13g2_buf_4
+xbuf_fb fb_ip fb_src vdd_logic 0 sg13g2_buf_4
+xbuf_hold_up hold_up hold_up_src vdd_logic 0 sg13g2_buf_1
+xbuf_hold_dn hold_dn hold_dn_src vdd_logic 0 sg13g2_buf_1
+xbuf_fb_sel fb_sel fb_sel_src vdd_logic 0 sg13g2_buf_1
+
+iref vdd iref 10u
+riref vdd iref 5meg
+ciref iref 0 1p
+
+xcore vdd 0 ref_ip fb_ip hold_up hold_dn fb_sel cpout dummy vbp vbpc vbn vbnc enndz_core
+xota vdd 0 cpout dummy dummy ota_bias enndz_ota
+xbias vdd 0 iref vbp vbpc vbn vbnc ota_bias enndz_bias
+
+* wire loads of the top level
+cwire_cpout cpout 0 30f
+cwire_dummy dummy 0 30f
+
+vcp_meter cpout cpout_hold 0
+vhold cpout_hold 0 0.55
+
+.tran 50p {stop_time}
+.control
+run
+set filetype=binary
+write deadzone.raw v(ref_ip) i(vcp_meter) v(dummy) v(cpout)
+.endc
+.end
