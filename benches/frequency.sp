@@ -3,7 +3,7 @@ ENNDZ frequency bench: net charge sign over 120 cycles with the feedback 1 perce
 
 .param fb_offset=-0.01
 .param period=25n
-.param fb_period={period*(1-fb_offset)}
+.param fb_period={period/(1+fb_offset)}
 * the slip then puts an edge 100 ps after the opposite one
 .param fb_start={fb_offset < 0 ? 152.5p : -150p}
 

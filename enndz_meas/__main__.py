@@ -9,6 +9,8 @@ from . import figures, stimuli
 from .charge import MeasureError
 from .raw import RawError, read_raw, vector
 
+SLIP_CYCLES = 12
+
 
 def measure(bench, plot):
     time = vector(plot, "time")
@@ -20,6 +22,9 @@ def measure(bench, plot):
         return figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
     if bench == "frequency":
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
+    if bench == "slip":
+        return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"),
+                                         cycles=SLIP_CYCLES)
     if bench == "ripple":
         supply = v("vdd")
         return figures.ripple_figures(time, v("ref_ip"), v("vctrl"), i("vdd_meter"), float(np.max(supply)))

@@ -110,8 +110,13 @@ def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_C
     expected = 1.0 if fb_period > ref_period else -1.0
     charges = window_charges(time, current, centres, ref_period)
     correct = int(np.sum(np.sign(charges) == expected))
-    counts = np.array([np.sum((fb_edges >= c - ref_period / 2) & (fb_edges < c + ref_period / 2)) for c in centres])
-    slips = np.nonzero(counts != 1)[0]
+    # lag of the nearest FB edge to each REF edge; the pfd slips where it changes sign by a small step,
+    # while a step of half a period is only the pairing moving to the next FB edge
+    nearest = np.clip(np.searchsorted(fb_edges, centres), 1, len(fb_edges) - 1)
+    before, after = fb_edges[nearest - 1] - centres, fb_edges[nearest] - centres
+    lags = np.where(np.abs(before) < np.abs(after), before, after)
+    steps = np.diff(lags)
+    slips = np.nonzero((np.sign(lags[1:]) != np.sign(lags[:-1])) & (np.abs(steps) < ref_period / 2))[0] + 1
     figures = {
         "correct_cycles": correct,
         "start_phase_ps": (fb_edges[0] - centres[0]) * 1e12,

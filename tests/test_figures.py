@@ -99,9 +99,10 @@ def test_loop_kpd():
     assert result["kpd_ua"] == pytest.approx(100, rel=2e-3)
 
 
-def frequency_case(offset, bad_cycle=None):
-    period_fb = s.PERIOD * (1 - offset)
-    start = s.FREQUENCY_START["slow" if offset < 0 else "fast"]
+def frequency_case(offset, bad_cycle=None, start=None):
+    period_fb = s.PERIOD / (1 + offset)
+    if start is None:
+        start = s.FREQUENCY_START["slow" if offset < 0 else "fast"]
     cycles = 30
     ref_edges = [s.ref_edge(k) for k in range(cycles + 2)]
     fb_edges = [s.ref_edge(0) + start + k * period_fb for k in range(cycles + 2)]
@@ -122,6 +123,12 @@ def test_frequency_counts_correct_cycles(offset):
     assert frequency_case(offset, bad_cycle=7)["correct_cycles"] == 29
     start = frequency_case(offset)["start_phase_ps"]
     assert start == pytest.approx(152.5 if offset < 0 else -150, abs=1)
+
+
+@pytest.mark.parametrize("offset, start, slip", [(-0.01, -1000e-12, 4), (0.01, 1000e-12, 5)])
+def test_frequency_finds_the_slip(offset, start, slip):
+    # the lag crosses zero after |start| / 252.5 ps (slow) or / 247.5 ps (fast) cycles
+    assert frequency_case(offset, start=start)["slip_cycle"] == slip
 
 
 def test_ripple_removes_drift_and_reads_peak_to_peak():
