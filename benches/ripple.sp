@@ -28,6 +28,9 @@ cvco vctrl 0 0.5p
 
 * pad at vss through the kit's analog pad
 xpad 0 vdd 0 vddio pad_ext pad sg13g2_IOPadAnalog
+* the pad's resistors tie their bulk to the kit's global substrate node
+.global sub!
+vsubstrate sub! 0 0
 vvddio vddio 0 {vddio}
 vpad pad_ext 0 0
 

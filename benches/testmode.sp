@@ -24,13 +24,16 @@ vvctrl vctrl_hold 0 0.55
 
 * tester holds the pad at 0.55 V through the kit's analog pad
 xpad 0 vdd 0 vddio pad_ext pad sg13g2_IOPadAnalog
-pad_meter pad_ext pad_hold 0
+* the pad's resistors tie their bulk to the kit's global substrate node
+.global sub!
+vsubstrate sub! 0 0
+vpad_meter pad_ext pad_hold 0
 vpad pad_hold 0 0.55
 
 .tran 100p {stop_time}
 .control
 run
 set filetype=binary
-write testmode.raw i(vctrl_meter) i(pad_meter) v(xdut.dummy) v(xdut.cpout)
+write testmode.raw i(vctrl_meter) i(vpad_meter) v(xdut.dummy) v(xdut.cpout)
 .endc
 .end

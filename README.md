@@ -1,0 +1,104 @@
+# ENNDZ
+
+ENNDZ is the phase-frequency detector and charge pump of a 2.4 GHz integer-N synthesizer (40 MHz
+reference, divide by 60) on IHP SG13G2, built from sg13_lv MOS at 1.2 V. It turns the time between the
+reference (REF) and the divided VCO clock (FB) into charge on the loop filter, and it keeps that charge
+proportional to the phase error down to 10 ps. The pump sources never turn off: a pulse only steers
+100 uA between the output and a dummy node that an OTA holds at the output voltage. The reset of the
+PFD is taken from the switch gates, after the drivers, so a reset can never end before both switch
+pairs are fully on, and a keeper per side holds an edge that arrives while its flip-flop is still
+busy, so a cycle slip never gives a cycle of the wrong sign.
+
+```
+            +-----------------------------------------------+
+ REF ------>| enndz_pfd  UP/UPB  +-----------+ CPOUT  +----------+
+ FB  ------>| selectors ------->| enndz_cp  |------->| enndz_mux|---> VCTRL --+-- enndz_filter --> VSSF
+ HOLD_UP -->| flip-flops DN/DNB | steering  |        | loop gate|              |  8 k + 100 p, 10 p
+ HOLD_DN -->| keepers   ------->| pump      |        | T-switch |---> PAD
+ FB_SEL --->| drivers   |        +-----------+        +----------+
+            +-----------+          | DUMMY ^ CPOUT        ^ TEST
+                                   v       |
+                              +---------------+     +------------+
+                              | enndz_ota     |<----| enndz_bias |<--- IREF (10 uA)
+                              | DUMMY = CPOUT |     | VBP VBPC   |
+                              +---------------+     | VBN VBNC   |
+                                                    +------------+
+```
+
+## Results
+
+RESULTS
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| enndz_pfd | circuit/enndz_pfd.sp | input selectors, two static D flip-flops with reset, holds and keepers, reset from the switch gates, switch drivers |
+| enndz_cp | circuit/enndz_cp.sp | cascoded PMOS and NMOS sources of ten units each, two differential switch pairs, 2 pF dummy-node decoupling |
+| enndz_ota | circuit/enndz_ota.sp | dummy-node buffer: NMOS pair with resistively coupled loads driving a class-AB output |
+| enndz_bias | circuit/enndz_bias.sp | cascode mirror from IREF, one unit of each pump device, 10 uA for the OTA |
+| enndz_filter | circuit/enndz_filter.sp | rppd 8 kOhm in series with 100 pF of cap_cmim, shunted by 10 pF |
+| enndz_mux | circuit/enndz_mux.sp | loop transmission gate and pad T-switch whose middle node is tied to DUMMY when off |
+| enndz_core | circuit/enndz_core.sp | enndz_pfd and enndz_cp with their switch-gate wire loads |
+| enndz | circuit/enndz.sp | the whole circuit with its top-level wire loads |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| VSSF | supply | loop filter return, joined to VSS outside the IP |
+| REF | input | 40 MHz reference clock, CMOS levels |
+| FB | input | divided VCO clock, CMOS levels |
+| IREF | input | 10 uA reference current, sourced by the bench and sunk by the bias mirror |
+| VCTRL | output | loop filter node |
+| PAD | analog | to the padres side of sg13g2_IOPadAnalog, kept between VSS and VDD |
+| TEST | input | routes CPOUT to PAD and opens the filter path |
+| HOLD_UP, HOLD_DN | input | hold the UP or DN flip-flop and its keeper cleared |
+| FB_SEL | input | clocks the DN flip-flop from REF instead of FB |
+
+The test inputs are low in normal operation. Forced UP is HOLD_DN alone, forced DN is HOLD_UP with
+FB_SEL, and overlapped pulses are FB_SEL alone. A test is entered and left with both holds asserted
+around the change of TEST, and the holds are released on a falling REF edge.
+
+## Using the project
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with `venv`, and the
+`signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off.
+Two commands do all the set-up on a fresh machine (a Python environment with numpy and pytest in
+build/venv):
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the loop bench at tt, which prints kpd |
+| `make test` | the tests: pytest, then `signoff run` on every configuration in signoff/, then the open items |
+
+`signoff sim signoff/enndz.toml BENCH --corner tt` runs one bench while designing.
+`python3 -m enndz_meas.stimuli` rewrites the generated source files in benches/stimuli/.
+
+## Verification
+
+Each bench is a plain ngspice deck under benches/. Decks that need charge write a raw file, and the
+measurement package (enndz_meas) integrates the pump current over windows centred on each REF edge at
+the IP, from half a period before the edge to half a period after it. Q(phi) is the net charge into
+CPOUT in one window, and a phase is held for two windows of which the second is used.
+
+| bench | circuit | figures |
+|---|---|---|
+| loop | enndz into its filter, 0.5 pF VCO load | kpd = (Q(+100 ps) - Q(-100 ps)) / 200 ps, charge from the VSSF current |
+| deadzone | enndz_core, OTA and bias, CPOUT held at 0.55 V | dead-zone ratios at +-10 and +-2 ps, static phase offset, mean DUMMY minus CPOUT between pulses |
+| mismatch | the same, forced UP then forced DN along a CPOUT ramp from 0.40 to 0.68 V | worst abs(Iup - Idn) over their mean |
+| ripple | enndz, inputs in phase, filter from 0.55 V, pad at VSS through the kit's analog pad | in-cycle peak-to-peak on VCTRL, supply power with IREF |
+| frequency | enndz_core, OTA and bias, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
+| slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
+| testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V | pad against in-loop current, forced UP and DN, charge on leaving the test |
+| ota_loop | OTA with the pump as its load, loop broken at the inverting input | phase margin idle, sourcing and sinking 100 uA |
+| startup | enndz_core, OTA and bias, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
+
+The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
+values is removed, so the slow settling of the filter is not counted. The measurement package is tested
+on synthetic pulse trains of known charge and on truncated and garbled raw files (`tests/`).
+
+Open items, rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The review of the plan and its coverage is in doc/design_review.rst, and the design failures met on the
+way are in doc/failures.rst.
