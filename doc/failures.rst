@@ -2,3 +2,100 @@ Design failures
 ===============
 
 Each failure met while the first circuit was built, with its cause and its fix.
+
+Charge pump and bias
+--------------------
+
+First bias, 1.38 percent systematic UP/DN error at tt
+   The NMOS sources sat at 0.12 V of drain voltage, on the steep part of their output curve, so 1 mV of
+   drain difference between mirror and pump gave the error. A larger cascode-gate resistor moved the
+   sources to the flat part.
+
+NMOS side at ff_hot, 3.3 percent systematic error
+   The long-channel NMOS threshold is near 0 V at ff_hot, so VBN was only 0.2 V and the mirror's input
+   cascode went into triode. The NMOS source units now run at 5 uA per square (L = 6 um), which lifts VBN.
+
+Source-follower level shift at ss_cold, 2.4 percent error
+   A follower that lifted the input cascode drain shifts with threshold the wrong way, and at ss_cold the
+   reference node fell below ground. The follower was dropped for a single resistor drop.
+
+Bias input of the wrong polarity
+   The first bias mirror took its reference from a PMOS diode, so the bench had to sink IREF, while the
+   port is a current sunk by the mirror. The mirror now takes IREF into the NMOS diode and makes the PMOS
+   gates from an NMOS output unit.
+
+Output resistance of the kit's devices
+   sg13_lv NMOS gives about 0.5 per volt of relative output conductance even at L = 3 um, so a cascode
+   buys about 30 times and not 100 times. The headroom split at the NMOS side is 0.22, 0.14 and 0.03 V
+   instead of the plan's 0.10, 0.10 and 0.03 V, which still fits in 0.40 V.
+
+Dummy-node OTA
+--------------
+
+Low gain with a plain resistor between the load gates
+   A single 5 kOhm resistor let the load drains swing only R x Itail / 2, for 29 dB of gain and -21 mV of
+   offset, and the output could not source 100 uA. A longer resistor with a bypassed section raised the
+   DC gain.
+
+Sink mirror offset
+   The short NMOS devices have gm x ro of 24 to 36, so the sink mirror's diode and output, at different
+   drain voltages, were off by about 1.5 times. A cascoded output and mirror with matched drain voltages
+   fixed it.
+
+Phase margin of 42 degrees
+   A 150 fF bypass put the lead-lag pair of the load resistors near the unity-gain frequency. A 2 pF
+   bypass moved it well below.
+
+Sinking margin of -1 degree at ss_cold
+   A narrow sink cascode starved the mirror diode at high current. The cascodes were widened, and the
+   cascode gate is set by a long diode at about 0.6 V so the output keeps headroom at 0.40 V.
+
+PFD
+---
+
+Pass gate wired as a diode
+   The always-on pass gate in the driver had its pins in the wrong order. The operating point showed it,
+   and the pins were reordered.
+
+Driver outputs swapped
+   UP and UPB came out swapped, so both switches of a pair were off while held. The final-stage inputs
+   were swapped back.
+
+Overlap of 445 ps at tt
+   The reset loop held nine gate delays. The reset is now one AOI per side taken straight from the switch
+   gates into the output latch, with a direct pull-up on the driver input, and the pre-drivers are gone.
+
+Keeper never cleared
+   A clear pulse of three short stages (about 45 ps) did not flip the keeper latches, so a late edge was
+   issued again every cycle. The clear chain now has L = 0.5 um stages.
+
+Keeper clear lost at ff_hot
+   The long-channel clear chain swallowed the 160 ps raw reset pulse at ff_hot. The clear is now derived
+   from the stretched reset.
+
+Slope of 0.59 at 10 ps from selector coupling
+   The AOI22 input selector coupled its idle input into the used path through the data transistor's
+   drain. A NAND-NAND selector with the select transistor above the data transistor replaced it.
+
+Benches and measurements
+------------------------
+
+Floating substrate node in the kit's analog pad
+   The pad's clamp resistors tie their bulk to the kit's global node sub!, which floated, so the operating
+   point failed. The ripple and testmode benches declare the node global and tie it to ground.
+
+Forced states of the mismatch bench swapped
+   The first stimulus released HOLD_UP during the ramp meant for forced UP. The holds now follow the
+   controller's modes (forced UP is HOLD_DN alone, forced DN is HOLD_UP with FB_SEL).
+
+Frequency step of 250 ps
+   The feedback period was written as T(1 - offset), which steps 250 ps a cycle. It is now T / (1 +
+   offset), which gives 252.5 ps (slow) and 247.5 ps (fast).
+
+Slip found at the wrong cycle
+   Counting FB edges per window flagged the first window, which has none. The slip is now where the lag
+   of the nearest FB edge changes sign by a small step.
+
+Window outside the run
+   With the first REF edge at 10 ns, the first centred window started before time zero. The first edge is
+   now at 20 ns.

@@ -97,6 +97,23 @@ def _masked_mean(time, signal, mask):
     return float(np.sum(weights * signal) / weights.sum())
 
 
+def recovery_time(time, error, start, limit=3e-3, stay=True):
+    """Time from start until the error is back within limit, and with stay, remains there."""
+    late = time >= start
+    if not stay:
+        back = np.nonzero(late & (np.abs(error) <= limit))[0]
+        if not len(back):
+            raise MeasureError("the dummy node never comes back within the limit")
+        return float(time[back[0]] - start)
+    outside = late & (np.abs(error) > limit)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last >= len(time) - 1:
+        raise MeasureError("the dummy node has not recovered by the end of the run")
+    return float(time[last + 1] - start)
+
+
 def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_CYCLES):
     """Cycles whose net charge has the sign of the frequency error."""
     centres = ref_centres(time, ref, cycles)
@@ -124,6 +141,9 @@ def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_C
         "worst_charge_fc": float(np.min(charges * expected)) * 1e15,
         "dummy_peak_mv": float(np.max(np.abs(dummy - cpout))) * 1e3,
     }
+    error = dummy - cpout
+    peak = int(np.argmax(np.abs(error)))
+    figures["dummy_recovery_ns"] = recovery_time(time, error, time[peak], stay=False) * 1e9
     if len(slips):
         after = min(slips[0] + 1, cycles - 1)
         figures["slip_cycle"] = int(slips[0])
@@ -160,7 +180,7 @@ def segment_mean(time, signal, centre_index, cycles, average):
     return window_mean(time, signal, stop - average, stop)
 
 
-def testmode_figures(time, loop_current, pad_current, segments):
+def testmode_figures(time, loop_current, pad_current, segments, dummy=None, cpout=None):
     """Pad current against in-loop current, forced UP and forced DN."""
     spans = {name: (first, cycles) for name, first, cycles in segments}
     means = {}
@@ -180,7 +200,7 @@ def testmode_figures(time, loop_current, pad_current, segments):
     leave_stop = s.ref_edge(first + cycles) - s.PERIOD / 2
     total = cumulative_charge(time, loop_current)
     exit_charge = np.interp(leave_stop, time, total) - np.interp(leave_start, time, total)
-    return {
+    figures = {
         "error_pct": worst,
         "error_up_pct": errors["up"],
         "error_dn_pct": errors["dn"],
@@ -189,6 +209,11 @@ def testmode_figures(time, loop_current, pad_current, segments):
         "exit_charge_fc": exit_charge * 1e15,
         "vctrl_step_mv": exit_charge / 10e-12 * 1e3,
     }
+    if dummy is not None:
+        error = dummy - cpout
+        figures["dummy_peak_mv"] = float(np.max(np.abs(error))) * 1e3
+        figures["dummy_recovery_ns"] = recovery_time(time, error, leave_start) * 1e9
+    return figures
 
 
 def mismatch_figures(time, cpout, current, windows, points=57):

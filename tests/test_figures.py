@@ -187,3 +187,12 @@ def test_startup_settle_time():
     assert result["settle_us"] == pytest.approx(1.6 - 0.9, abs=0.01)
     with pytest.raises(MeasureError):
         figures.startup_figures(time, vdd * 0.5, pump_current, flat, flat, 1.2)
+
+
+def test_recovery_time_first_return_and_settled():
+    time = np.linspace(0, 100e-9, 1001)
+    error = np.where(time < 20e-9, 10e-3, 0.0) + np.where((time > 50e-9) & (time < 60e-9), 5e-3, 0.0)
+    assert figures.recovery_time(time, error, 0.0, stay=False) == pytest.approx(20e-9, abs=0.2e-9)
+    assert figures.recovery_time(time, error, 0.0) == pytest.approx(60e-9, abs=0.2e-9)
+    with pytest.raises(MeasureError):
+        figures.recovery_time(time, np.full_like(time, 5e-3), 0.0)
