@@ -99,3 +99,45 @@ Slip found at the wrong cycle
 Window outside the run
    With the first REF edge at 10 ns, the first centred window started before time zero. The first edge is
    now at 20 ns.
+
+Open rows
+---------
+
+These failures are not fixed yet. Each attempt is kept so that a row can be judged out of reach only
+after three.
+
+Static phase offset at ss_cold and ff_hot, dead-zone ratio below zero at ss_cold
+   The core reads +5.8 ps of offset at tt, -26.7 ps at ss_cold and +39.1 ps at ff_hot, and
+   G(-10 ps) is 1.35 times the mean gain at ss_cold. The UP gain is 116 to 125 uA against a 100 uA
+   pump. Two causes were found. The UP and DN switch pairs cross at opposite levels (make before break),
+   so UP rises late against its own crossing and DN early, and the reset taken from UP and DN fires
+   about 53 ps sooner when DN is the later edge. The overlap therefore shrinks with positive phase error,
+   and the pump current, which does not settle within a short pulse, gives charge that depends on the
+   edge timing. At ff_hot most of Q(0) is the kick of the 26 um PMOS switch.
+
+   Attempt 1 took each side's reset from the later edge of each pair (UP rising, DNB falling through an
+   inverter). The UP gain fell to 107 to 112 uA and the offset at ss_cold to -10.3 ps, but the DN side
+   now lagged by about 48 ps, the ratio at ss_cold stayed at 1.26, the 2 ps ratio rose to 1.50 and the
+   overlap at ss_cold grew to 284 ps. It was not taken into the design, and its late-edge and slip
+   reruns were not finished.
+
+   Attempts 2 to 6 changed the pump alone, with the PFD as it stands. They split Q(0) of the
+   zero-phase windows into the PFD's timing (DN on 9 to 12 ps longer, -0.85 to -1.08 fC) and the
+   excess charge of each pump side against its cascode current times its on-time (PMOS +0.12, +1.42 and
+   -1.34 fC, NMOS +0.06, +2.59 and -2.06 fC at tt, ss_cold and ff_hot). At ss_cold DN and DNB cross at
+   0.57 V while the NMOS switches conduct only above about 0.9 V, so both are off for about 100 ps at
+   each edge, the NMOS cascode drops into triode and its current recovers over about 500 ps, partly into
+   DUMMY. The edge kicks of the switches are large but cancel within a window.
+
+   ======= ======================================================= ============================ ==========
+   attempt change to the pump                                       offset ss_cold / ff_hot      result
+   ======= ======================================================= ============================ ==========
+   2       half-size compensation devices on all four outputs       -24.8 / +34.4 ps             not taken
+   3       both switch pairs halved                                 -34.5 / +12.9 ps (tt -11.5)  not taken
+   4       PMOS pair halved                                         -33.0 / +24.1 ps             not taken
+   5       attempt 3 with 400 fF on the NMOS switch node            -94 ps at ss_cold            not taken
+   6       attempt 4 with 400 fF on the NMOS switch node            -98 ps at ss_cold            not taken
+   ======= ======================================================= ============================ ==========
+
+   The next step is at the PFD: DN and DNB must cross high enough at ss_cold that one NMOS switch always
+   conducts, and both reset inputs must lag their own pair's crossing equally.

@@ -27,7 +27,46 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no block is drawn yet), made by the run
+`signoff run signoff/enndz.toml` on the circuit of this commit, at tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). Where a bench runs twice at a corner
+(feedback 1 percent slow / fast) both values are given. The verdict of that run is SIGNOFF FAIL, with
+the failed rows in the table also listed as open in signoff/pending; the configuration is not signed
+off.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, kpd | 90 to 110 uA | 106 | | |
+| function, kpd | 80 to 120 uA | 106 | 102 | 105 |
+| deadzone_up | 0.75 to 1.25 | 1.02 | 1.14 | 0.92 |
+| deadzone_dn | 0.75 to 1.25 | 1.12 | **1.35** | 1.02 |
+| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.848 to 1.05 | | |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.956 to **1.26** | | |
+| offset | -20 to 20 ps | 5.8 | **-26.7** | **39.1** |
+| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.40 (40 samples) | | |
+| ripple | at most 3 mV | 0.70 | 0.60 | 1.09 |
+| frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
+| slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
+| testmode | -3 to 3 % | -0.17 | -0.06 | -0.21 |
+| power | at most 500 uW | 279 | | |
+| ota_stability | at least 60 deg | 65.7 | 62.1 | 66.1 |
+| startup | at most 2 us | 0.27 | 0.23 | 0.31 |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 1.02 | 1.26 | 0.90 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 1.08 | 1.00 | 1.06 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 1.13 | 1.21 | 1.02 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 1.30 | 1.23 | 1.16 |
+
+Figures in bold miss their limit. The model, the test controller and its flow are not built, so their
+rows (model, logic_bench, logic_reset, route, slack) have no figure. The slip_release row is the
+project's own: the frequency bench's slip edge is placed at the reset release measured at the corner.
+
+Budgets of the plan that are not met, from the block benches of the first cut (schematic, outside
+CI): the PFD's overlap at the switch gates is 246 ps at ss_cold against 120 to 200 ps, the dummy-node
+OTA holds DUMMY to within 100 to 145 mV (not 20 mV) of CPOUT for a 100 uA step and gives 52 to 67 uA
+(not 120 uA) at 20 mV of error, and the PMOS switch kicks 10.4 fC (tt) and 12.2 fC (ff_hot) per edge
+against 10 fC. In the same signoff run the peak of DUMMY minus CPOUT is 86 to 96 mV in the frequency bench and 148 to
+233 mV in the testmode bench, and leaving a test moves VCTRL by -0.9 to -2.6 mV (charge into the
+filter over 10 pF).
 
 ## Blocks
 
