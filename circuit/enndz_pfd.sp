@@ -110,7 +110,7 @@ Xselb FB_SEL fb_sel_b VDD VSS enndz_pfd_inv
 * up side has a strong pull-down and 6 um for the 26 um switch gates
 Xup VDD VSS REF VDD FB VSS HOLD_UP UP DN stretch clear UP UPB reset_up_b enndz_pfd_side
 + wn_out=6u wp_out=6u w_fast=2u w_pass=1u wn_q=3u wp_q=5u
-* dn side has a weak pull-down, and its wider fast pull-up evens the UP and DN widths
+* dn side has a weak pull-down, and its wider fast pull-up narrows the gap between the UP and DN widths
 Xdn VDD VSS FB fb_sel_b REF FB_SEL HOLD_DN UP DN stretch clear DN DNB reset_dn_b enndz_pfd_side
 + wn_out=1u wp_out=5u w_fast=4u w_pass=1u wn_q=3u wp_q=5u
 

@@ -139,5 +139,6 @@ values is removed, so the slow settling of the filter is not counted. The measur
 on synthetic pulse trains of known charge and on truncated and garbled raw files (`tests/`).
 
 Open items, rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
-The review of the plan and its coverage is in doc/design_review.rst, and the design failures met on the
-way are in doc/failures.rst.
+The review of the plan and the test or run that covers each fault are kept in the Design review
+document, and the design failures met on the way, with the attempts on the open rows, in Design
+failures (both under doc/).
