@@ -4,7 +4,6 @@ ENNDZ slip bench: the slip edge placed at the reset release measured at this cor
 .param fb_offset=-0.01
 .param period=25n
 .param calibrate=1
-* the first REF edge comes late enough that a leading FB edge still follows the hold release
 .param fb_start=0
 .param fb_period={calibrate ? period : period/(1+fb_offset)}
 
@@ -12,6 +11,7 @@ vsupply vdd 0 {vdd}
 voffset offset_level 0 {fb_offset}
 vlogic vdd_logic 0 {vdd}
 
+* the first REF edge comes late enough that a leading FB edge still follows the hold release
 vref ref_src 0 pulse(0 {vdd} 45n 50p 50p {period/2-50p} {period})
 vfb fb_src 0 pulse(0 {vdd} {45n+fb_start} 50p 50p {fb_period/2-50p} {fb_period})
 vhold_src hold_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)

@@ -5,11 +5,9 @@ import sys
 
 import numpy as np
 
-from . import figures, stimuli
+from . import figures, schedule, stimuli
 from .charge import MeasureError
 from .raw import RawError, read_raw, vector
-
-SLIP_CYCLES = 12
 
 
 def measure(bench, plot):
@@ -24,7 +22,7 @@ def measure(bench, plot):
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
     if bench == "slip":
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"),
-                                         cycles=SLIP_CYCLES)
+                                         cycles=schedule.SLIP_CYCLES)
     if bench == "ripple":
         supply = v("vdd")
         return figures.ripple_figures(time, v("ref_ip"), v("vctrl"), i("vdd_meter"), float(np.max(supply)))

@@ -139,10 +139,10 @@ def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_C
         "start_phase_ps": (fb_edges[0] - centres[0]) * 1e12,
         "fb_period_ns": fb_period * 1e9,
         "worst_charge_fc": float(np.min(charges * expected)) * 1e15,
-        "dummy_peak_mv": float(np.max(np.abs(dummy - cpout))) * 1e3,
     }
     error = dummy - cpout
     peak = int(np.argmax(np.abs(error)))
+    figures["dummy_peak_mv"] = float(abs(error[peak])) * 1e3
     figures["dummy_recovery_ns"] = recovery_time(time, error, time[peak], stay=False) * 1e9
     if len(slips):
         after = min(slips[0] + 1, cycles - 1)

@@ -14,6 +14,8 @@ DEADZONE_PHASES = [0] * DEADZONE_SETTLE + [phase for phase in DEADZONE_POINTS fo
 
 FREQUENCY_CYCLES = 120
 FREQUENCY_START = {"slow": 152.5e-12, "fast": -150e-12}
+# slip bench: the edge at the reset release falls in the seventh of these windows
+SLIP_CYCLES = 12
 
 RIPPLE_CYCLES = 24
 RIPPLE_MEASURED = 8
