@@ -18,9 +18,8 @@ iref vdd iref pwl(0 0 1u 10u)
 riref vdd iref 5meg
 ciref iref 0 1p
 
-xcore vdd_core 0 ref_ip fb_ip hold_up hold_dn fb_sel cpout dummy vbp vbpc vbn vbnc enndz_core
+xcore vdd_core 0 ref_ip fb_ip hold_up hold_dn fb_sel iref cpout dummy ota_bias enndz_core
 xota vdd 0 cpout dummy dummy ota_bias enndz_ota
-xbias vdd 0 iref vbp vbpc vbn vbnc ota_bias enndz_bias
 cwire_cpout cpout 0 30f
 cwire_dummy dummy 0 30f
 

@@ -16,6 +16,8 @@ def measure(bench, plot):
     i = lambda name: vector(plot, f"i({name})")
     if bench == "loop":
         return figures.loop_figures(time, v("ref_ip"), i("vssf_meter"))
+    if bench == "core":
+        return figures.loop_figures(time, v("ref_ip"), i("vcp_meter"))
     if bench == "deadzone":
         return figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
     if bench == "frequency":

@@ -1,0 +1,34 @@
+ENNDZ core bench: charge per cycle of the drawn core at +-100 ps, output held at 0.55 V
+.include circuit/enndz_ota.sp
+.include benches/stimuli/loop.inc
+
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+xbuf_ref ref_ip ref_src vdd_logic 0 sg13g2_buf_4
+xbuf_fb fb_ip fb_src vdd_logic 0 sg13g2_buf_4
+xbuf_hold_up hold_up hold_up_src vdd_logic 0 sg13g2_buf_1
+xbuf_hold_dn hold_dn hold_dn_src vdd_logic 0 sg13g2_buf_1
+xbuf_fb_sel fb_sel fb_sel_src vdd_logic 0 sg13g2_buf_1
+
+iref vdd iref 10u
+riref vdd iref 5meg
+ciref iref 0 1p
+
+xcore vdd 0 ref_ip fb_ip hold_up hold_dn fb_sel iref cpout dummy ota_bias enndz_core
+* dummy-node buffer from its schematic
+xota vdd 0 cpout dummy dummy ota_bias enndz_ota
+cwire_cpout cpout 0 30f
+cwire_dummy dummy 0 30f
+cwire_ota_bias ota_bias 0 20f
+
+vcp_meter cpout cpout_hold 0
+vhold cpout_hold 0 0.55
+
+.tran 50p {stop_time}
+.control
+run
+set filetype=binary
+write core.raw v(ref_ip) i(vcp_meter)
+.endc
+.end
