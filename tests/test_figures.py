@@ -196,3 +196,41 @@ def test_recovery_time_first_return_and_settled():
     assert figures.recovery_time(time, error, 0.0) == pytest.approx(60e-9, abs=0.2e-9)
     with pytest.raises(MeasureError):
         figures.recovery_time(time, np.full_like(time, 5e-3), 0.0)
+
+
+def test_deadzone_offset_comes_from_the_zero_phase_pair():
+    # a charge left over in the second settling window must not enter Q(0)
+    time, ref, current = train(s.DEADZONE_PHASES)
+    settle = s.ref_edge(1)
+    current = current + 100e-6 * ((time >= settle + 1e-9) & (time < settle + 1.01e-9))
+    flat = np.full_like(time, 0.55)
+    result = figures.deadzone_figures(time, ref, current, flat, flat)
+    assert result["q0_fc"] == pytest.approx(0, abs=0.01)
+    assert result["spo_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_ref_glitch_fails():
+    time, ref, current = train(s.DEADZONE_PHASES)
+    glitch = s.ref_edge(5) + s.PERIOD * 0.7
+    ref = ref + 1.2 * ((time >= glitch) & (time < glitch + 20e-12))
+    flat = np.full_like(time, 0.55)
+    with pytest.raises(MeasureError, match="REF"):
+        figures.deadzone_figures(time, ref, current, flat, flat)
+
+
+def test_ref_without_logic_swing_fails():
+    time, ref, current = train(s.LOOP_PHASES)
+    with pytest.raises(MeasureError, match="swing"):
+        figures.loop_figures(time, ref * 0.02 / 1.2, current)
+
+
+def test_testmode_short_run_fails():
+    _, segments = stimuli.testmode_sequence()
+    name, first, cycles = segments[-1]
+    stop = s.ref_edge(first + 2)
+    time = grid(stop, 50e-12)
+    loop = np.where(time < s.ref_edge(segments[1][1]), 100e-6, -100e-6)
+    pad = np.where(time < s.ref_edge(segments[3][1]), 100e-6, -100e-6)
+    flat = np.full_like(time, 0.55)
+    with pytest.raises(MeasureError, match="outside"):
+        figures.testmode_figures(time, loop, pad, segments, flat, flat)

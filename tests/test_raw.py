@@ -71,3 +71,43 @@ def test_missing_file_and_vector(tmp_path):
         read_raw(tmp_path / "absent.raw")
     with pytest.raises(RawError, match="missing"):
         vector(read_raw(CASES / "rc_step.raw"), "v(nothere)")
+
+
+def test_two_plots_fail(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "first.raw", {"time": time, "v(x)": 2 * time})
+    write_raw(tmp_path / "second.raw", {"time": time, "v(x)": 3 * time})
+    both = tmp_path / "both.raw"
+    both.write_bytes((tmp_path / "first.raw").read_bytes() + (tmp_path / "second.raw").read_bytes())
+    with pytest.raises(RawError, match="2 plots"):
+        read_raw(both)
+
+
+def test_operating_point_ahead_of_the_transient_is_named():
+    with pytest.raises(RawError, match="Operating Point"):
+        read_raw(CASES / "op_then_tran.raw")
+
+
+def test_single_operating_point_plot_is_named(tmp_path):
+    data = (CASES / "rc_step.raw").read_bytes().replace(b"Plotname: Transient Analysis", b"Plotname: Operating Point")
+    path = tmp_path / "op.raw"
+    path.write_bytes(data)
+    with pytest.raises(RawError, match="Operating Point"):
+        read_raw(path)
+
+
+def test_utf8_title_is_read(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "a.raw", {"time": time, "v(x)": 2 * time})
+    data = (tmp_path / "a.raw").read_bytes().replace(b"Title: synthetic", "Title: µ-step ±5 %".encode())
+    (tmp_path / "a.raw").write_bytes(data)
+    assert np.array_equal(read_raw(tmp_path / "a.raw")["v(x)"], 2 * time)
+
+
+@pytest.mark.parametrize("cut", [1, 3, 5, 9])
+def test_ascii_file_cut_inside_its_last_value_fails(tmp_path, cut):
+    data = (CASES / "rc_step_ascii.raw").read_bytes()
+    path = tmp_path / "cut.raw"
+    path.write_bytes(data[: len(data) - 1 - cut])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(path)
