@@ -28,7 +28,15 @@ vhold cpout_hold 0 0.55
 .tran 50p {stop_time}
 .control
 run
+
+* switch gates and switch nodes under short names, which extraction does not change
+let up = v(xcore.up)
+let upb = v(xcore.upb)
+let dn = v(xcore.dn)
+let dnb = v(xcore.dnb)
+let pswitch = v(xcore.xcp.pswitch)
+let nswitch = v(xcore.xcp.nswitch)
 set filetype=binary
-write deadzone.raw v(ref_ip) i(vcp_meter) v(dummy) v(cpout)
+write deadzone.raw v(ref_ip) i(vcp_meter) v(dummy) v(cpout) up upb dn dnb pswitch nswitch
 .endc
 .end

@@ -19,7 +19,11 @@ def measure(bench, plot):
     if bench == "core":
         return figures.loop_figures(time, v("ref_ip"), i("vcp_meter"))
     if bench == "deadzone":
-        return figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
+        result = figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
+        gates = {name: v(name) for name in ("up", "upb", "dn", "dnb")}
+        result.update(figures.switch_figures(time, v("ref_ip"), i("vcp_meter"), gates, v("pswitch"),
+                                             v("nswitch"), result))
+        return result
     if bench == "frequency":
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
     if bench == "slip":

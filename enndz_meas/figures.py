@@ -3,29 +3,42 @@
 import numpy as np
 
 from . import schedule as s
-from .charge import MeasureError, cumulative_charge, rising_edges, window_charges, window_mean
+from .charge import MeasureError, charge_between, rising_edges, window_charges, window_mean
 
 
 def threshold(signal):
     return 0.5 * (np.max(signal) + np.min(signal))
 
 
-def ref_centres(time, ref, count):
-    edges = rising_edges(time, ref, threshold(ref))
+def clock_edges(time, signal, name, period=None, tolerance=0.02):
+    """Rising edges of a clock, which must swing like logic and tick at a steady period."""
+    swing = float(np.max(signal) - np.min(signal))
+    if swing < s.MIN_CLOCK_SWING:
+        raise MeasureError(f"{name} swing {swing:.3g} V, a logic clock swings at least {s.MIN_CLOCK_SWING} V")
+    edges = rising_edges(time, signal, threshold(signal))
+    if len(edges) < 2:
+        raise MeasureError(f"{name} has {len(edges)} rising edges")
+    spacing = np.diff(edges)
+    expected = period if period is not None else float(np.median(spacing))
+    odd = np.nonzero(np.abs(spacing - expected) > tolerance * expected)[0]
+    if len(odd):
+        raise MeasureError(f"{name} edge at {edges[odd[0] + 1] * 1e9:.4g} ns is {spacing[odd[0]] * 1e12:.4g} ps "
+                           f"after the one before, not {expected * 1e12:.4g} ps")
+    return edges
+
+
+def ref_centres(time, ref, count, period=s.PERIOD):
+    edges = clock_edges(time, ref, "REF", period)
     if len(edges) < count:
         raise MeasureError(f"{len(edges)} REF edges, {count} needed")
     return edges[:count]
 
 
 def phase_charges(time, ref, current, phases):
-    """Charge of the second window of each held phase, keyed by phase."""
+    """Charge of the last window of each held phase, keyed by phase."""
     centres = ref_centres(time, ref, len(phases))
     charges = window_charges(time, current, centres, s.PERIOD)
-    result = {}
-    for index in range(1, len(phases)):
-        if phases[index] == phases[index - 1] and (index < 2 or phases[index - 2] != phases[index]):
-            result[phases[index]] = charges[index]
-    return result
+    return {phase: charges[index] for phase, index in s.held_windows(phases).items()}
 
 
 def gain_figures(charges):
@@ -86,6 +99,93 @@ def deadzone_figures(time, ref, current, dummy, cpout):
     return figures
 
 
+def crossing(time, signal, level, start, stop, rising):
+    """First time in [start, stop] at which signal crosses level in the given direction."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"no points from {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    t, v = time[inside], signal[inside]
+    above = v >= level
+    found = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    if not len(found):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V "
+                           f"from {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+    k = found[0]
+    return float(t[k] + (level - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k]))
+
+
+def pulse_times(time, gate, start, stop):
+    """Rise and fall of the one pulse of a switch gate (high is on) at its own mid-swing."""
+    inside = (time >= start) & (time <= stop)
+    level = threshold(gate[inside])
+    rise = crossing(time, gate, level, start, stop, True)
+    return rise, crossing(time, gate, level, rise, stop, False)
+
+
+def edge_times(time, gate, start, stop):
+    """10 to 90 percent rise and fall times of the one pulse in a window."""
+    inside = (time >= start) & (time <= stop)
+    low, high = float(np.min(gate[inside])), float(np.max(gate[inside]))
+    if high - low < 0.3:
+        raise MeasureError(f"switch gate swings only {high - low:.3g} V")
+    lower, upper = low + 0.1 * (high - low), low + 0.9 * (high - low)
+    first = crossing(time, gate, lower, start, stop, True)
+    rise = crossing(time, gate, upper, first, stop, True) - first
+    top = crossing(time, gate, upper, first + rise, stop, False)
+    fall = crossing(time, gate, lower, top, stop, False) - top
+    return rise, fall
+
+
+def switch_figures(time, ref, current, gates, pswitch, nswitch, charges_figures):
+    """Budgets at the switches: gate edges, switch-node excursion, skew, overlap, pulse-end shift.
+
+    gates holds the four switch-gate voltages, keyed up, upb, dn and dnb. The pulses are timed on the
+    gates of the output switches, UPB (low while on) and DN (high while on).
+    """
+    on = {"up": -gates["upb"], "dn": gates["dn"]}
+    centres = ref_centres(time, ref, len(s.DEADZONE_PHASES))
+    windows = s.held_windows(s.DEADZONE_PHASES)
+
+    def span(phase):
+        centre = centres[windows[phase]]
+        return centre - s.PERIOD / 2, centre + s.PERIOD / 2
+
+    start, stop = span(0)
+    inside = (time >= start) & (time <= stop)
+    up_rise, up_fall = pulse_times(time, on["up"], start, stop)
+    dn_rise, dn_fall = pulse_times(time, on["dn"], start, stop)
+    edges = {}
+    for name in ("up", "dn"):
+        edges[name] = edge_times(time, gates[name], start, stop)
+    for name in ("upb", "dnb"):
+        edges[name] = edge_times(time, -gates[name], start, stop)
+    ends = []
+    for phase in s.DEADZONE_POINTS:
+        if 2e-12 <= abs(phase) <= 200e-12:
+            first, last = span(phase)
+            ends.append(pulse_times(time, on["up"], first, last)[1] - pulse_times(time, on["dn"], first, last)[1])
+    up_gain, dn_gain = charges_figures["gain_up_ua"], charges_figures["gain_dn_ua"]
+    # current 100 ps after a lone edge, against the gain of its sign
+    settle = {}
+    for name, phase, gain, sign in (("up", 200e-12, up_gain, 1), ("dn", -200e-12, dn_gain, -1)):
+        rise = pulse_times(time, on[name], *span(phase))[0]
+        settle[name] = (sign * float(np.interp(rise + 100e-12, time, current)) * 1e6 / gain - 1) * 100
+    return {
+        "settle_up_pct": settle["up"],
+        "settle_dn_pct": settle["dn"],
+        "pswitch_pp_mv": float(np.ptp(pswitch[inside])) * 1e3,
+        "nswitch_pp_mv": float(np.ptp(nswitch[inside])) * 1e3,
+        "gate_edge_ps": max(max(pair) for pair in edges.values()) * 1e12,
+        "up_edge_ps": max(edges["up"] + edges["upb"]) * 1e12,
+        "dn_edge_ps": max(edges["dn"] + edges["dnb"]) * 1e12,
+        "skew_ps": (up_rise - dn_rise) * 1e12,
+        "on_difference_ps": ((up_fall - up_rise) - (dn_fall - dn_rise)) * 1e12,
+        "overlap_ps": (min(up_fall, dn_fall) - max(up_rise, dn_rise)) * 1e12,
+        "end_shift_ps": (max(ends) - min(ends)) * 1e12,
+        "gain_balance_pct": (up_gain - dn_gain) / (0.5 * (up_gain + dn_gain)) * 100,
+    }
+
+
 def _masked_mean(time, signal, mask):
     weights = np.zeros_like(time)
     step = np.diff(time)
@@ -99,6 +199,8 @@ def _masked_mean(time, signal, mask):
 
 def recovery_time(time, error, start, limit=3e-3, stay=True):
     """Time from start until the error is back within limit, and with stay, remains there."""
+    if not time[0] <= start <= time[-1]:
+        raise MeasureError(f"recovery from {start * 1e9:.4g} ns, outside the run")
     late = time >= start
     if not stay:
         back = np.nonzero(late & (np.abs(error) <= limit))[0]
@@ -117,7 +219,7 @@ def recovery_time(time, error, start, limit=3e-3, stay=True):
 def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_CYCLES):
     """Cycles whose net charge has the sign of the frequency error."""
     centres = ref_centres(time, ref, cycles)
-    fb_edges = rising_edges(time, fb, threshold(fb))
+    fb_edges = clock_edges(time, fb, "FB")
     if len(fb_edges) < 3:
         raise MeasureError("too few FB edges")
     ref_period = np.mean(np.diff(centres))
@@ -163,6 +265,8 @@ def ripple_figures(time, ref, vctrl, supply_current, vdd, cycles=s.RIPPLE_CYCLES
     worst = 0.0
     for centre in centres[-measured:]:
         start, stop = centre - s.PERIOD / 2, centre + s.PERIOD / 2
+        if stop > time[-1]:
+            raise MeasureError(f"ripple window to {stop * 1e9:.4g} ns is outside the run")
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 10:
             raise MeasureError("too few points in a ripple window")
@@ -198,8 +302,7 @@ def testmode_figures(time, loop_current, pad_current, segments, dummy=None, cpou
     first, cycles = spans["leave"]
     leave_start = s.ref_edge(first) - s.PERIOD / 2
     leave_stop = s.ref_edge(first + cycles) - s.PERIOD / 2
-    total = cumulative_charge(time, loop_current)
-    exit_charge = np.interp(leave_stop, time, total) - np.interp(leave_start, time, total)
+    exit_charge = charge_between(time, loop_current, leave_start, leave_stop)
     figures = {
         "error_pct": worst,
         "error_up_pct": errors["up"],

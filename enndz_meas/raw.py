@@ -1,10 +1,16 @@
 """Reader for ngspice raw files, binary and ASCII."""
 
+import re
+
 import numpy as np
 
 
 class RawError(Exception):
     pass
+
+
+TRANSIENT = "Transient Analysis"
+_NEXT_PLOT = re.compile(rb"(?m)^Title:")
 
 
 def _parse_header(lines, path):
@@ -34,23 +40,16 @@ def _parse_header(lines, path):
     raise RawError(f"{path}: no variable list")
 
 
-def read_raw(path):
-    """Return the first plot of a raw file as a dict of numpy arrays keyed by lower-case name."""
-    try:
-        with open(path, "rb") as handle:
-            data = handle.read()
-    except OSError as error:
-        raise RawError(f"{path}: {error}") from None
+def _read_plot(data, path):
+    """One plot from the start of data: (plot name, table, names, bytes used)."""
     for marker in (b"Binary:\n", b"Values:\n"):
         cut = data.find(marker)
         if cut >= 0:
             break
     else:
         raise RawError(f"{path}: no Binary: or Values: section")
-    try:
-        header = data[:cut].decode("ascii")
-    except UnicodeDecodeError:
-        raise RawError(f"{path}: header is not text") from None
+    # titles are the deck's first line, which may hold any text
+    header = data[:cut].decode("utf-8", errors="replace")
     fields, names, _ = _parse_header(header.splitlines(), path)
     try:
         points = int(fields["no. points"])
@@ -60,15 +59,42 @@ def read_raw(path):
         raise RawError(f"{path}: no points")
     if "complex" in fields.get("flags", "").lower():
         raise RawError(f"{path}: complex plots are not read")
-    body = data[cut + len(marker):]
+    start = cut + len(marker)
     width = len(names)
     if marker == b"Binary:\n":
         need = points * width * 8
+        body = data[start:start + need]
         if len(body) < need:
             raise RawError(f"{path}: truncated, {len(body)} of {need} data bytes")
-        table = np.frombuffer(body[:need], dtype="<f8").reshape(points, width)
+        table = np.frombuffer(body, dtype="<f8").reshape(points, width)
+        used = start + need
     else:
-        table = _parse_values(body, points, width, path)
+        following = _NEXT_PLOT.search(data, start)
+        used = following.start() if following else len(data)
+        table = _parse_values(data[start:used], points, width, path)
+    return fields.get("plotname", "unnamed plot"), table, names, used
+
+
+def read_raw(path, kind=TRANSIENT):
+    """Return the one plot of a raw file, which must be of the given kind, as numpy arrays keyed by lower-case name."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise RawError(f"{path}: {error}") from None
+    plots = []
+    position = 0
+    while True:
+        name, table, names, used = _read_plot(data[position:], path)
+        plots.append((name, table, names))
+        position += used
+        if not data[position:].strip():
+            break
+    if len(plots) != 1:
+        raise RawError(f"{path}: {len(plots)} plots ({', '.join(plot[0] for plot in plots)}), one {kind} expected")
+    name, table, names = plots[0]
+    if name != kind:
+        raise RawError(f"{path}: the plot is an {name}, not a {kind}")
     if not np.all(np.isfinite(table)):
         raise RawError(f"{path}: data holds a non-finite value")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
@@ -89,8 +115,19 @@ def _parse_values(body, points, width, path):
     except IndexError:
         raise RawError(f"{path}: truncated at point {point}") from None
     except ValueError:
+        if position == len(tokens) - 1:
+            raise RawError(f"{path}: truncated inside the last value") from None
         raise RawError(f"{path}: unreadable value near point {point}") from None
+    # ngspice writes every value with the same digits, so a shorter last one was cut
+    if _digits(tokens[position - 1]) != _digits(tokens[2]):
+        raise RawError(f"{path}: truncated inside the last value {tokens[position - 1]!r}")
+    if position != len(tokens):
+        raise RawError(f"{path}: {len(tokens) - position} values after the last point")
     return table
+
+
+def _digits(token):
+    return len(token.lstrip("+-"))
 
 
 def vector(plot, name):

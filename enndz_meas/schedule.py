@@ -5,7 +5,11 @@ EDGE = 50e-12
 FIRST_REF = 20e-9
 HOLD_RELEASE = 2e-9
 
-LOOP_PHASES = [0, 0, 100e-12, 100e-12, -100e-12, -100e-12]
+# logic swing that a clock at the ip must reach, below the lowest supply of any run (1.0 V)
+MIN_CLOCK_SWING = 0.8
+
+LOOP_POINTS = [0, 100e-12, -100e-12]
+LOOP_PHASES = [phase for phase in LOOP_POINTS for _ in range(2)]
 
 DEADZONE_POINTS = [0, 2e-12, -2e-12, 10e-12, -10e-12, 50e-12, -50e-12, 100e-12, -100e-12,
                    150e-12, -150e-12, 200e-12, -200e-12]
@@ -29,6 +33,15 @@ MISMATCH_HIGH = 0.68
 # test mode: (name, start, stop) of the averaging windows, and the control edges
 TESTMODE_SEGMENT = 300e-9
 TESTMODE_AVERAGE = 100e-9
+
+
+def held_windows(phases):
+    """Window used for each held phase: the last of each run of equal phases, the settling run aside."""
+    used = {}
+    for index, phase in enumerate(phases):
+        if index + 1 == len(phases) or phases[index + 1] != phase:
+            used[phase] = index
+    return used
 
 
 def ref_edge(index):

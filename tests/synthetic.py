@@ -49,3 +49,25 @@ def write_raw(path, vectors, ascii=False, cut=None):
         data = data[:cut]
     with open(path, "wb") as handle:
         handle.write(data)
+
+
+def switch_gates(time, ref_edges, phases, overlap=150e-12, ramp=40e-12, vdd=1.2, up_delay=0.0, dn_end_late=0.0):
+    """Switch-gate voltages of the pump() pulses: UP and DN high while on, UPB and DNB their complements.
+
+    up_delay moves every UP rise; dn_end_late moves the DN end when DN is the later edge.
+    """
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for edge, phase in zip(ref_edges, phases):
+        fb = edge + phase
+        end = max(edge, fb) + overlap
+        up += trapezoid(time, edge + up_delay, end, ramp, vdd)
+        dn += trapezoid(time, fb, end + (dn_end_late if phase > 0 else 0.0), ramp, vdd)
+    return {"up": up, "upb": vdd - up, "dn": dn, "dnb": vdd - dn}
+
+
+def trapezoid(time, start, stop, ramp, height):
+    """A pulse whose edges are centred on start and stop."""
+    rise = np.clip((time - start) / ramp + 0.5, 0, 1)
+    fall = np.clip((time - stop) / ramp + 0.5, 0, 1)
+    return height * (rise - fall)

@@ -3,7 +3,7 @@ import pytest
 
 from enndz_meas import figures, schedule as s, stimuli
 from enndz_meas.charge import MeasureError, rising_edges, window_charges
-from synthetic import clock, grid, pump
+from synthetic import clock, grid, pump, switch_gates
 
 PHI = 100e-12
 
@@ -234,3 +234,49 @@ def test_testmode_short_run_fails():
     flat = np.full_like(time, 0.55)
     with pytest.raises(MeasureError, match="outside"):
         figures.testmode_figures(time, loop, pad, segments, flat, flat)
+
+
+def switch_case(up_delay=0.0, dn_end_late=0.0, up=104e-6, dn=96e-6):
+    edges = [s.ref_edge(index) for index in range(len(s.DEADZONE_PHASES) + 1)]
+    time = grid(edges[-1] + s.PERIOD, 0.5e-12)
+    ref = clock(time, edges)
+    current = pump(time, edges[:-1], s.DEADZONE_PHASES, up, dn)
+    gates = switch_gates(time, edges[:-1], s.DEADZONE_PHASES, up_delay=up_delay, dn_end_late=dn_end_late)
+    # the pmos switch node dips 30 mV while UP is on in every window
+    pswitch = 0.68 - 0.03 * gates["up"] / 1.2
+    nswitch = np.full_like(time, 0.3)
+    charges = figures.deadzone_figures(time, ref, current, np.full_like(time, 0.55), np.full_like(time, 0.55))
+    return figures.switch_figures(time, ref, current, gates, pswitch, nswitch, charges)
+
+
+def test_switch_figures_of_an_ideal_pair():
+    result = switch_case()
+    assert result["gate_edge_ps"] == pytest.approx(32, abs=0.5)
+    assert result["skew_ps"] == pytest.approx(0, abs=0.5)
+    assert result["overlap_ps"] == pytest.approx(150, abs=0.5)
+    assert result["end_shift_ps"] == pytest.approx(0, abs=0.5)
+    assert result["pswitch_pp_mv"] == pytest.approx(30, rel=1e-3)
+    assert result["nswitch_pp_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["gain_balance_pct"] == pytest.approx(8, rel=0.02)
+    assert result["settle_up_pct"] == pytest.approx(0, abs=1)
+    assert result["settle_dn_pct"] == pytest.approx(0, abs=1)
+
+
+@pytest.mark.parametrize("late", [4e-12, -4e-12])
+def test_switch_figures_skew_and_end_shift(late):
+    result = switch_case(up_delay=late, dn_end_late=late)
+    assert result["skew_ps"] == pytest.approx(late * 1e12, abs=0.5)
+    # the UP end minus the DN end moves by late between the two orders
+    assert result["end_shift_ps"] == pytest.approx(abs(late) * 1e12, abs=0.5)
+    assert result["overlap_ps"] == pytest.approx(150 - max(late, 0) * 1e12, abs=0.5)
+
+
+def test_switch_figures_need_a_switching_gate():
+    edges = [s.ref_edge(index) for index in range(len(s.DEADZONE_PHASES) + 1)]
+    time = grid(edges[-1] + s.PERIOD, 1e-12)
+    ref = clock(time, edges)
+    flat = np.full_like(time, 0.6)
+    gates = {"up": flat, "upb": flat, "dn": flat, "dnb": flat}
+    charges = {"gain_up_ua": 100.0, "gain_dn_ua": 100.0}
+    with pytest.raises(MeasureError):
+        figures.switch_figures(time, ref, np.zeros_like(time), gates, flat, flat, charges)

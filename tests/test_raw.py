@@ -106,8 +106,8 @@ def test_utf8_title_is_read(tmp_path):
 
 @pytest.mark.parametrize("cut", [1, 3, 5, 9])
 def test_ascii_file_cut_inside_its_last_value_fails(tmp_path, cut):
-    data = (CASES / "rc_step_ascii.raw").read_bytes()
+    data = (CASES / "rc_step_ascii.raw").read_bytes().rstrip()
     path = tmp_path / "cut.raw"
-    path.write_bytes(data[: len(data) - 1 - cut])
+    path.write_bytes(data[:-cut])
     with pytest.raises(RawError, match="truncated"):
         read_raw(path)
