@@ -11,7 +11,7 @@ setup: $(VENV)/ready
 
 $(VENV)/ready:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest
+	$(VENV)/bin/pip install --quiet numpy pytest klayout
 	touch $@
 
 loop: setup
