@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest signoff stimuli pending
+.PHONY: setup loop test pytest signoff stimuli pending accuracy crossings
 
 setup: $(VENV)/ready
 
@@ -31,3 +31,15 @@ pending:
 
 stimuli: setup
 	python3 -m enndz_meas.stimuli
+
+# deadzone points rerun with tolerances ten times tighter, outside CI
+accuracy: setup
+	signoff sim signoff/enndz.toml deadzone --corner tt,ss_cold,ff_hot --samples 0 --out build/accuracy
+	python3 -m enndz_meas.accuracy build/accuracy/spec/deadzone/tt build/accuracy/spec/deadzone/ss_cold \
+		build/accuracy/spec/deadzone/ff_hot
+
+# each block's short benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
+crossings: setup
+	signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
