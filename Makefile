@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest signoff stimuli pending accuracy crossings
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds
 
 setup: $(VENV)/ready
 
@@ -17,17 +17,30 @@ $(VENV)/ready:
 loop: setup
 	signoff sim signoff/enndz.toml loop --corner tt
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup gds
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# drawn core, never committed
+gds: build/gds/enndz_core.gds
+
+build/gds/enndz_core.gds: layout/enndz_core.py circuit/enndz_core.sp circuit/enndz_pfd.sp circuit/enndz_cp.sp \
+		circuit/enndz_bias.sp
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/enndz_core.py
+	test -s $@
+
+# own measurement of LU.b and the wide-line spacing rules
+rules: setup gds
+	python3 layout/rules.py build/gds/enndz_core.gds enndz_core
 
 stimuli: setup
 	python3 -m enndz_meas.stimuli

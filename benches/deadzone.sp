@@ -1,5 +1,4 @@
 ENNDZ deadzone bench: charge per cycle against phase error, output held at 0.55 V
-.include circuit/enndz_core.sp
 .include benches/stimuli/deadzone.inc
 
 vsupply vdd 0 {vdd}
@@ -25,6 +24,8 @@ cwire_dummy dummy 0 30f
 vcp_meter cpout cpout_hold 0
 vhold cpout_hold 0 0.55
 
+* charge per window to 0.05 fC, where reltol=1e-4 moved the ratios at 10 ps by up to 0.1
+.options reltol=1e-5
 .tran 50p {stop_time}
 .control
 run

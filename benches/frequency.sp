@@ -1,5 +1,4 @@
 ENNDZ frequency bench: net charge sign over 120 cycles with the feedback 1 percent off
-.include circuit/enndz_core.sp
 
 .param fb_offset=-0.01
 .param period=25n

@@ -1,5 +1,4 @@
 ENNDZ loop bench: charge per cycle into the loop filter at +-100 ps
-.include circuit/enndz_core.sp
 .include circuit/enndz.sp
 .include benches/stimuli/loop.inc
 

@@ -1,5 +1,4 @@
 ENNDZ mismatch bench: up and down currents in forced states along an output ramp
-.include circuit/enndz_core.sp
 .include benches/stimuli/mismatch.inc
 
 vsupply vdd 0 {vdd}

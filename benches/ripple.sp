@@ -1,5 +1,4 @@
 ENNDZ ripple bench: filter node ripple and supply power with the inputs in phase
-.include circuit/enndz_core.sp
 .include circuit/enndz.sp
 
 .param period=25n

@@ -1,5 +1,4 @@
 ENNDZ slip bench: the slip edge placed at the reset release measured at this corner
-.include circuit/enndz_core.sp
 
 .param fb_offset=-0.01
 .param period=25n

@@ -1,5 +1,4 @@
 ENNDZ startup bench: pump current and dummy node after a 1 us supply ramp
-.include circuit/enndz_core.sp
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vcore_meter vdd vdd_core 0

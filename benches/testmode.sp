@@ -1,5 +1,4 @@
 ENNDZ testmode bench: pad current against in-loop current, forced up and forced down
-.include circuit/enndz_core.sp
 .include circuit/enndz.sp
 .include benches/stimuli/testmode.inc
 

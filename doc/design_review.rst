@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it. Each fault
 below was shown with a failing case. The table keeps the fix and the test or run that now covers it.
-Rows R13 and R14 come from a second reading of the plan.
+Rows R13 and R14 come from a second reading of the plan. Rows R15 to R21 come from the first circuit,
+rerun at ss_cold and ff_hot with probes on the pump's inner nodes, and from raw files that ngspice wrote
+from decks of ideal sources for the measurement package. Rows A1 to A10 come from a review of the plan as
+it was revised after those runs.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +72,7 @@ Rows R13 and R14 come from a second reading of the plan.
      - minor
      - The 0 and +-10 ps points are rerun with tolerances ten times tighter, and Q must move by less than
        0.05 fC (0.01 fC at 2 ps).
-     - make target outside CI (not built yet)
+     - make accuracy, outside CI, with its result in the README
    * - R9
      - 2 percent systematic and 1.2 percent random current error give 5.4 percent, and 7 percent of
        40-sample seeds exceed 6 percent.
@@ -108,4 +111,120 @@ Rows R13 and R14 come from a second reading of the plan.
      - serious
      - enndz_core is to be drawn as one cell holding both blocks and their wiring, checked in DRC and LVS
        in a configuration of kind analog, and the extracted-core rows run on its extracted netlist.
-     - not built yet, listed in signoff/pending
+     - DRC, LVS and extraction of enndz_core in its own configuration, every core row on the extracted
+       netlist
+   * - R15
+     - Zero-phase window at ss_cold. The PMOS pair's source moves from 0.62 to 0.72 V and the NMOS pair's
+       from 0.31 to 0.45 V at each edge, and DN and DNB cross at 0.43 to 0.56 V, where neither NMOS switch
+       conducts.
+     - serious
+     - Switch-gate edges of 30 ps at the switch or a crossing near the conducting level, with 50 mV of
+       excursion allowed.
+     - deadzone bench prints both excursions and the gate edge at every corner
+   * - R16
+     - At ss_cold a lone UP edge kicks -124 then +111 uA into CPOUT and the UP current overshoots to 182 uA
+       for about 250 ps, while a lone DN edge sinks up to 305 uA. The UP gain reads 116 to 125 uA and the
+       DN gain 103 to 104 uA at every corner, against forced-state currents of 101 and 102 uA.
+     - serious
+     - The pump current must be within 5 percent of DC 100 ps after its edge, and the two gains within 5
+       percent of each other.
+     - gain_balance row, deadzone bench prints both gains and the settling of each side
+   * - R17
+     - When DN is the later edge, the delay from it to the end of the pulses falls from 383 to 307 ps at
+       ss_cold as the separation grows from 2 to 200 ps, so the pulse ends move 10 ps against each other.
+     - minor
+     - A restoring stage senses each switch gate, the reset logic is symmetric in its inputs, and the pulse
+       ends must move together within 5 ps.
+     - deadzone bench prints the end shift
+   * - R18
+     - At zero phase the UP gate crosses mid-supply 27 to 31 ps before the DN gate at ss_cold, and DN is on
+       10 to 20 ps longer than UP at ff_hot.
+     - minor
+     - UP against DN path skew within 5 ps, measured on the extracted core.
+     - deadzone bench prints the skew and the on-time difference
+   * - R19
+     - The OTA was a resistively loaded pair driving a class-AB output stage, not a one-stage folded
+       cascode.
+     - serious
+     - One-stage folded cascode with current recycling or class-AB drive.
+     - ota_stability, frequency, slip_release, testmode and startup rows
+   * - R20
+     - Four measurement faults gave a figure and no error. Q(0) came from the second settling window, a 20
+       ps REF glitch was taken as an edge (and a 20 mV REF gave perfect figures), testmode figures read
+       past the end of a short run, and a two-plot raw file was read as its first plot.
+     - serious
+     - Q(0) from the second window of the zero-phase pair, REF edges checked against the period and a logic
+       swing, windows bounds-checked, and one transient plot or an error.
+     - test_deadzone_offset_comes_from_the_zero_phase_pair, test_ref_glitch_fails,
+       test_ref_without_logic_swing_fails, test_testmode_short_run_fails, test_two_plots_fail, each failing
+       before its fix
+   * - R21
+     - A UTF-8 deck title was refused as a header that is not text, an ASCII file cut inside its last value
+       was read as complete, and an operating-point plot ahead of the transient gave an unclear error.
+     - minor
+     - The title is decoded leniently, the last value's width is checked, and the error names the plot
+       kind.
+     - test_utf8_title_is_read, test_ascii_file_cut_inside_its_last_value_fails,
+       test_operating_point_ahead_of_the_transient_is_named
+   * - A1
+     - With the bias inside the drawn core, a planted bias fault patches a schematic that no simulation of
+       kind models uses, and ota_loop loses the cells it took from the configuration.
+     - serious
+     - Circuit faults go in blocks that stay schematic. The ota_loop bench includes the pump and bias
+       schematics itself.
+     - faults check of signoff/enndz.toml
+   * - A2
+     - Overlapping rail-to-rail drive with 25 to 100 ps edges moves the PMOS switch node 87 to 99 mV at
+       ss_cold. A reduced swing meets 50 mV but the gate then reads as always on to a kit inverter.
+     - serious
+     - Gate edges budgeted at 30 ps, reset sensed from a full-swing copy, an NMOS off level raised rather
+       than its on level lowered.
+     - deadzone bench prints
+   * - A3
+     - A model whose slope is the forced UP current gives 4.3 fC at +50 ps and tt, 22 percent below the
+       transistors.
+     - serious
+     - The model takes the gain of each sign, Q(0), the forced-state currents and the overlap from block
+       runs.
+     - model row (not built yet)
+   * - A4
+     - A transistor-level test controller in the testmode bench costs about 27 CPU minutes a CI run, and no
+       controller mode pumps into the loop with TEST low.
+     - serious
+     - The controller runs in the testmode bench through d_cosim with Icarus, and the mode word gets a
+       route bit. Bench times are measured again on the extracted core.
+     - CI wall time in the README (controller not built yet)
+   * - A5
+     - A symmetric NAND still slows about 10 ps at ss_cold when both inputs arrive together, so a 5 ps
+       budget on the reset delay alone cannot be met.
+     - minor
+     - The budget is set on the pulse ends moving together.
+     - deadzone bench prints the end shift
+   * - A6
+     - A restoring stage per gate adds about 42 ps to the reset loop at ss_cold.
+     - minor
+     - Overlap allowed up to 350 ps at ss_cold.
+     - deadzone bench prints the overlap
+   * - A7
+     - A class-A folded cascode carrying 100 uA each way needs at least 330 uA, and recovery to 3 mV in 5
+       ns on 2.1 pF needs about 1 mS.
+     - minor
+     - Current recycling or class-AB drive at 160 uA quiescent and about 1 mS.
+     - power and ota_stability rows, ota_loop bench
+   * - A8
+     - The UP and DN drivers differ by design, so mirror-image halves cannot hold the skew.
+     - minor
+     - Selectors, flip-flops, keepers and reset mirrored, drivers drawn per side, skew measured on the
+       extracted core.
+     - deadzone bench on the extracted core
+   * - A9
+     - The core's configuration of kind analog had no locked limits.
+     - minor
+     - A locked limits file for the core with its row and corners.
+     - lock check
+   * - A10
+     - Lowering the NMOS on level to 1.04 V at CPOUT 0.40 V and ss_cold lowers the switch node 13 mV, more
+       than the 10 mV of margin.
+     - minor
+     - The off level is raised instead.
+     - deadzone and mismatch benches

@@ -5,6 +5,7 @@ RUN/tight has reltol, abstol, vntol, chgtol and the time step divided by ten, an
 +-2 and +-10 ps of both runs are compared.
 """
 
+import concurrent.futures
 import pathlib
 import re
 import shutil
@@ -14,18 +15,37 @@ import sys
 from . import figures, schedule as s
 from .raw import read_raw, vector
 
-TIGHT = "reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-15"
+DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14}
 LIMITS = {0: 0.05e-15, 10e-12: 0.05e-15, -10e-12: 0.05e-15, 2e-12: 0.01e-15, -2e-12: 0.01e-15}
+OPTION = re.compile(r"(?im)^\.options?\b.*$")
+TRAN = re.compile(r"(?im)^\.tran\s+(\S+)")
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)s?", text.lower())
+    if not match:
+        raise ValueError(f"cannot read {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1)
 
 
 def tighten(deck):
-    deck, options = re.subn(r"(?m)^(\.options?\b.*?)\breltol=\S+", rf"\1{TIGHT}", deck)
-    if options != 1:
-        raise ValueError("no single .option line with reltol in the deck")
-    deck, steps = re.subn(r"(?m)^\.tran 50p ", ".tran 5p ", deck)
-    if steps != 1:
-        raise ValueError("no .tran 50p line in the deck")
-    return deck
+    """The deck with its tolerances and time step at a tenth of what it runs with."""
+    lines = OPTION.findall(deck)
+    if not lines:
+        raise ValueError("no .option line in the deck")
+    values = dict(DEFAULTS)
+    for line in lines:
+        for name, value in re.findall(r"\b(reltol|abstol|vntol|chgtol)\s*=\s*(\S+)", line, re.I):
+            values[name.lower()] = number(value)
+    tight = ".options " + " ".join(f"{name}={value / 10:.3g}" for name, value in values.items())
+    last = list(OPTION.finditer(deck))[-1]
+    deck = deck[:last.end()] + "\n" + tight + deck[last.end():]
+    steps = TRAN.findall(deck)
+    if len(steps) != 1:
+        raise ValueError("no single .tran line in the deck")
+    step = number(steps[0])
+    return TRAN.sub(f".tran {step / 10:.3g}", deck)
 
 
 def charges(path):
@@ -51,9 +71,10 @@ def main(argv):
     if not argv:
         print(__doc__, file=sys.stderr)
         return 2
+    with concurrent.futures.ThreadPoolExecutor(len(argv)) as pool:
+        results = list(pool.map(rerun, argv))
     failed = 0
-    for folder in argv:
-        normal, tight = rerun(folder)
+    for folder, (normal, tight) in zip(argv, results):
         for phase, limit in LIMITS.items():
             moved = tight[phase] - normal[phase]
             verdict = "ok" if abs(moved) < limit else "over"
