@@ -9,7 +9,6 @@ OUTPUT = os.path.join(ROOT, "build/gds/enndz_core.gds")
 TOP = "enndz_core"
 
 # layers
-ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -169,26 +168,28 @@ class Geometry:
             raise ValueError("%s: finger width %.4f um is not a 10 nm step of at least 0.15 um" % (device.path, finger))
         self.pcell = (device.kind, {"w": "%gu" % width, "l": "%gu" % length, "ng": str(fingers)})
         self.pcell_trans = pya.DCplxTrans(1, 0, False, MARGIN, 0)
-        self.height = finger
-        pitch = length + 0.38
+        # the PCell puts a finger under 0.3 um in a 0.3 um band between square contact heads
+        narrow = finger < 0.3
+        top = 0.3 if narrow else finger
+        pitch = length + (0.44 if narrow else 0.38)
+        first_gate = 0.37 if narrow else 0.34
+        self.height = top
         drain, gate, source = device.nets[0], device.nets[1], device.nets[2]
-        stripe_y = finger - 0.15 if finger >= 0.3 else finger / 2
-        pad_top = max(finger, stripe_y + 0.145)
-        gate_y = pad_top + 0.18 + 0.15
+        stripe_y = 0.15 if narrow else finger - 0.15
+        gate_y = top + 0.33
         for index in range(fingers + 1):
             x = MARGIN + 0.15 + index * pitch
             self.stripes.append((x, source if index % 2 == 0 else drain, stripe_y))
         last = self.stripes[-1][0]
         gate_x = last + 0.45
-        centres = [MARGIN + 0.34 + index * pitch + length / 2 for index in range(fingers)]
+        centres = [MARGIN + first_gate + index * pitch + length / 2 for index in range(fingers)]
         left = min(centres[0] - 0.15, centres[0] - length / 2)
         right = max(centres[-1] + 0.15, centres[-1] + length / 2)
-        self.boxes.append((GATPOLY, pya.DBox(left, finger + 0.10, right, gate_y + 0.15)))
+        self.boxes.append((GATPOLY, pya.DBox(left, top + 0.10, right, gate_y + 0.15)))
         for centre in centres:
             self.boxes.append((CONT, pya.DBox(centre - 0.08, gate_y - 0.08, centre + 0.08, gate_y + 0.08)))
         self.boxes.append((METAL1, pya.DBox(centres[0] - 0.15, gate_y - 0.15, gate_x + 0.145, gate_y + 0.15)))
         self.points.append((gate, gate_x, gate_y))
-        self.gate_top = gate_y + 0.15
         self.width = gate_x + 0.145 + MARGIN
 
     def resistor(self):
@@ -201,7 +202,6 @@ class Geometry:
         y = width / 2
         self.points.append((device.nets[0], MARGIN + 0.61 - 0.28, y))
         self.points.append((device.nets[1], MARGIN + 0.61 + length + 0.28, y))
-        self.gate_top = width + 0.2
         self.width = length + 1.22 + 2 * MARGIN
 
 
@@ -233,15 +233,11 @@ class Row:
         return 1 if self.facing == "up" else -1
 
     def add(self, device, x, flip=False):
-        placement = Placement(device, x, flip)
-        self.placements.append(placement)
-        return placement
+        self.placements.append(Placement(device, x, flip))
+        placed.add(device.path)
 
     def height(self):
         return max([p.geometry.height for p in self.placements] + [0.5])
-
-    def reach(self):
-        return max([p.geometry.gate_top for p in self.placements] + [1.0])
 
     def extent(self):
         return (min(p.x for p in self.placements), max(p.x + p.geometry.width for p in self.placements))
@@ -266,15 +262,13 @@ class Row:
         return result
 
 
-def layout_row(devices, gap=0.0):
-    # devices as (device, flip) from left to right, centred on the axis
-    widths = [Geometry(device).width for device, _ in devices]
-    x = snap(-(sum(widths) + gap * (len(widths) - 1)) / 2)
-    placed = []
-    for (device, flip), width in zip(devices, widths):
-        placed.append((device, snap(x, 0.005), flip))
-        x += width + gap
-    return placed
+def fill_row(row, entries):
+    # entries as (device, flip) from left to right, centred on the axis
+    widths = [Geometry(device).width for device, _ in entries]
+    x = snap(-sum(widths) / 2)
+    for (device, flip), width in zip(entries, widths):
+        row.add(device, snap(x, 0.005), flip)
+        x += width
 
 
 class Channel:
@@ -327,7 +321,6 @@ class Drawing:
 
 
 def draw_row(drawing, row):
-    rail_edge = row.base - row.sign * BACK_GAP
     if row.kind == "pmos":
         # one implant over the whole row, so rows of unequal height leave no notches
         left, right = row.extent()
@@ -345,15 +338,15 @@ def draw_row(drawing, row):
             else:
                 terminals.append((net, x, y))
         for net, x, y in terminals:
+            # the landing pad grows towards the rail, so a narrow finger still meets the Metal1 area rule
+            drawing.box(METAL1, pya.DBox(x - 0.105, y - 0.285, x + 0.105, y + 0.145).transformed(trans))
             point = trans * pya.DPoint(x, y)
-            drawing.pad(METAL1, point.x, point.y, 0.105, 0.145)
             drawing.via(VIA1, point.x, point.y)
             if row.sign < 0:
                 drawing.pad(METAL2, point.x, point.y, WIRE / 2, 0.31)
                 drawing.via(VIA2, point.x, point.y)
                 drawing.pad(METAL3, point.x, point.y, WIRE / 2, 0.31)
                 drawing.via(VIA3, point.x, point.y)
-    return rail_edge
 
 
 def order_nets(nets, order):
@@ -371,35 +364,35 @@ for device in devices:
         raise ValueError("%s: bulk on %s" % (device.path, device.nets[3]))
 
 pfd_devices = [device for device in devices if device.path.startswith("xpfd.")]
-placed_paths = set()
+placed = set()
 
 
 # pfd, two mirrored halves and the shared logic on the axis
 
+SIDE = re.compile(r"^x(up|dn)(?=_|$)", re.I)
+
+
 def side_of(path):
-    head = path.split(".")[1].lower()
-    if "up" in head:
-        return "up"
-    if "dn" in head:
-        return "dn"
-    return "shared"
+    match = SIDE.match(path.split(".")[1])
+    return match.group(1).lower() if match else "shared"
+
+
+def side_free(name):
+    return SIDE.sub("xside", name)
 
 
 def gate_key(path):
+    # column and slot of a device, named the same on both sides
     parts = path.split(".")[1:]
     if side_of(path) == "shared":
-        return parts[0], ".".join(parts[1:]) or parts[0]
-    if len(parts) == 1:
-        return re.sub("up|dn", "side", parts[0], flags=re.I), parts[0]
-    if len(parts) == 2:
-        return parts[1], parts[1]
-    return parts[1], ".".join(parts[2:])
+        return parts[0], ".".join(parts[1:])
+    return ".".join([side_free(parts[0])] + parts[1:2]), ".".join(parts[2:])
 
 
 def net_key(net):
     parts = net.split(".")
     if len(parts) >= 3 and parts[0] == "xpfd" and side_of(net) != "shared":
-        return ".".join(parts[2:])
+        return ".".join([side_free(parts[1])] + parts[2:])
     return None
 
 
@@ -436,7 +429,7 @@ for gate, members, width in shared_columns:
         offset = x
         for _, device in members:
             if device.kind == kind:
-                row.add(device, round(offset, 4))
+                row.add(device, snap(offset, 0.005))
                 offset += Geometry(device).width
     x += width
 
@@ -452,15 +445,12 @@ for gate in side_gates:
                     if member_key == key and device.kind == kind:
                         own = Geometry(device).width
                         if sign > 0:
-                            row.add(device, round(offset, 4))
+                            row.add(device, snap(offset, 0.005))
                         else:
-                            row.add(device, round(-offset - own, 4), flip=True)
+                            row.add(device, snap(-offset - own, 0.005), flip=True)
             offset += slot
         width = max(width, offset - x)
     x += width
-
-for device in pfd_devices:
-    placed_paths.add(device.path)
 
 local_order = []
 for device in pfd_devices:
@@ -487,11 +477,7 @@ def pfd_track_slots(nets):
 # charge pump and bias mirror, placed from tables
 
 def pick(*paths):
-    result = []
-    for path in paths:
-        placed_paths.add(path)
-        result.append(by_path[path])
-    return result
+    return [by_path[path] for path in paths]
 
 
 def mirrored(left, centre, right, supply, unit):
@@ -533,10 +519,10 @@ table = {
     row4: mirrored(n_sources[:5] + [bias_n[0]], [bias_n[1]], [bias_n[2]] + n_sources[5:], "VSS", n_sources[0]),
 }
 for row, entries in table.items():
-    for device, x, flip in layout_row(entries):
-        row.add(device, x, flip)
+    fill_row(row, entries)
+placed.add(capacitor.path)
 
-missing = [device.path for device in devices if device.path not in placed_paths]
+missing = [device.path for device in devices if device.path not in placed]
 if missing:
     raise ValueError("devices with no place in the layout: " + ", ".join(missing))
 
@@ -714,19 +700,20 @@ for column in range(4):
         drawing.via(VIA4, x, y)
 
 
-# pins
+# pins, each signal port on its lowest track
 
 drawing.label("VDD", sum(vdd_strap) / 2, height / 2)
 drawing.label("VSS", sum(vss_strap) / 2, height / 2)
-for channel in channels:
-    for net, track in channel.tracks.items():
-        if net in ("REF", "FB", "HOLD_UP", "HOLD_DN", "FB_SEL", "IREF", "OTA_BIAS", "CPOUT", "DUMMY"):
-            if net in ("CPOUT", "DUMMY") and channel.name != "n_pump":
-                continue
-            xs = [x for row in (channel.lower, channel.upper) for n, x, _ in row.points() if n == net]
-            drawing.label(net, min(xs), track)
+for port in subcircuits["enndz_core"]["ports"]:
+    if port in ("VDD", "VSS"):
+        continue
+    channel = next(channel for channel in blocks if port in channel.tracks)
+    xs = [x for row in (channel.lower, channel.upper) for net, x, _ in row.points() if net == port]
+    drawing.label(port, min(xs), channel.tracks[port])
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-drawing.layout.write(OUTPUT)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+drawing.layout.write(OUTPUT, options)
 box = drawing.top.dbbox()
 print("enndz_core: %.2f x %.2f um, %d devices" % (box.width(), box.height(), len(devices)))
