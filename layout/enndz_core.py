@@ -396,8 +396,47 @@ def net_key(net):
     return None
 
 
-groups = {"up": {}, "dn": {}, "shared": {}}
+def flood(instances, seeds, stop):
+    # unnamed gates reached from a pair's gate nets, with their distance in gates
+    reached = {}
+    frontier = list(seeds)
+    seen = set(frontier)
+    distance = 0
+    while frontier:
+        following = []
+        for net in frontier:
+            for name, nets in instances.items():
+                if name in reached or net not in nets or SIDE.match(name):
+                    continue
+                reached[name] = distance
+                for other in nets - stop:
+                    if other not in seen:
+                        seen.add(other)
+                        following.append(other)
+        frontier = following
+        distance += 1
+    return reached
+
+
+# the switch drivers may sit in enndz_pfd itself, so they are told apart by what they drive
+instances = {}
 for device in pfd_devices:
+    instances.setdefault(device.path.split(".")[1], set()).update(device.nets[:3])
+stop = {"VDD", "VSS"} | set(subcircuits["enndz_core"]["ports"])
+reach = {side: flood(instances, nets, stop) for side, nets in (("up", ["UP", "UPB"]), ("dn", ["DN", "DNB"]))}
+own_side = {}
+for side, other in (("up", "dn"), ("dn", "up")):
+    for name, distance in reach[side].items():
+        if name not in reach[other]:
+            own_side[name] = (side, distance)
+
+groups = {"up": {}, "dn": {}, "shared": {}}
+own_gates = {"up": {}, "dn": {}}
+for device in pfd_devices:
+    instance = device.path.split(".")[1]
+    if instance in own_side:
+        own_gates[own_side[instance][0]].setdefault(instance, []).append(device)
+        continue
     gate, key = gate_key(device.path)
     groups[side_of(device.path)].setdefault(gate, []).append((key, device))
 
@@ -451,6 +490,26 @@ for gate in side_gates:
             offset += slot
         width = max(width, offset - x)
     x += width
+
+# per-side gates outside the mirrored columns, the last stage nearest the spines
+for side, sign in (("dn", 1), ("up", -1)):
+    offset = x
+    order = sorted(own_gates[side], key=lambda name: -own_side[name][1])
+    for name in order:
+        members = own_gates[side][name]
+        width = 0
+        for kind, row in rows_of.items():
+            column = offset
+            for device in members:
+                if device.kind == kind:
+                    own = Geometry(device).width
+                    if sign > 0:
+                        row.add(device, snap(column, 0.005))
+                    else:
+                        row.add(device, snap(-column - own, 0.005), flip=True)
+                    column += own
+            width = max(width, column - offset)
+        offset += width
 
 local_order = []
 for device in pfd_devices:
