@@ -536,7 +536,34 @@ def pfd_track_slots(nets):
 # charge pump and bias mirror, placed from tables
 
 def pick(*paths):
+    absent = [path for path in paths if path not in by_path]
+    if absent:
+        raise ValueError("the pump table names devices the schematic does not hold: " + ", ".join(absent))
     return [by_path[path] for path in paths]
+
+
+def size(device):
+    return (device.kind, device.params.get("w"), device.params.get("l"), device.params.get("ng", 1))
+
+
+def described(device):
+    kind, width, length, fingers = size(device)
+    return "%s w=%gu l=%gu ng=%g" % (kind, um(width), um(length), fingers)
+
+
+def check_units(reference, *units):
+    # a common-centroid row and a switch pair only balance with equal units
+    for unit in units:
+        if any(a != b and not (isinstance(a, float) and isinstance(b, float) and abs(a - b) <= 1e-3 * abs(b))
+               for a, b in zip(size(unit), size(reference))):
+            raise ValueError("%s (%s) differs from %s (%s), which the pump table draws as the same unit"
+                             % (unit.path, described(unit), reference.path, described(reference)))
+
+
+def check_net(device, terminal, net):
+    if device.nets[terminal] != net:
+        raise ValueError("%s: the pump table expects %s on terminal %d, the schematic has %s"
+                         % (device.path, net, terminal, device.nets[terminal]))
 
 
 def mirrored(left, centre, right, supply, unit):
@@ -563,6 +590,22 @@ bias_p = pick("xbias.XPS", "xbias.XPC")
 bias_n = pick("xbias.XNSP", "xbias.XNS", "xbias.XNSO", "xbias.XNCP", "xbias.XNC", "xbias.XNCO")
 resistors = pick("xbias.XRI", "xbias.XRN", "xbias.XRP")
 capacitor = pick("xcp.XCDUM")[0]
+
+check_units(p_sources[0], *(p_sources[1:] + bias_p[:1]))
+check_units(p_cascodes[0], *(p_cascodes[1:] + bias_p[1:]))
+check_units(n_sources[0], *(n_sources[1:] + [bias_n[0], bias_n[1], bias_n[2]]))
+check_units(n_cascodes[0], *(n_cascodes[1:] + [bias_n[3], bias_n[4], bias_n[5]]))
+check_units(p_pair[0], p_pair[1])
+check_units(n_pair[0], n_pair[1])
+for device, net in ((p_pair[0], "CPOUT"), (p_pair[1], "DUMMY"), (n_pair[0], "CPOUT"), (n_pair[1], "DUMMY")):
+    check_net(device, 0, net)
+for device, net in ((p_pair[0], "UPB"), (p_pair[1], "UP"), (n_pair[0], "DN"), (n_pair[1], "DNB")):
+    check_net(device, 1, net)
+for resistor in resistors:
+    if resistor.kind != "rppd":
+        raise ValueError("%s: the pump table draws an rppd, the schematic has %s" % (resistor.path, resistor.kind))
+if capacitor.kind != "cap_cmim":
+    raise ValueError("%s: the pump table draws a cap_cmim, the schematic has %s" % (capacitor.path, capacitor.kind))
 
 row1 = Row("p_source", "pmos", "VDD", "down")
 row2 = Row("p_cascode", "pmos", "VDD", "up")
