@@ -248,13 +248,13 @@ class Row:
             return pya.DCplxTrans(1, 180, self.sign > 0, x + width, self.base)
         return pya.DCplxTrans(1, 0, self.sign < 0, x, self.base)
 
-    def points(self):
+    def points(self, gates=True):
         # channel connections as (net, x, y)
         result = []
         for placement in self.placements:
             trans = self.trans(placement)
             geometry = placement.geometry
-            terminals = [(net, x, y) for net, x, y in geometry.points]
+            terminals = [(net, x, y) for net, x, y in geometry.points] if gates else []
             terminals += [(net, x, y) for x, net, y in geometry.stripes if net != self.supply]
             for net, x, y in terminals:
                 point = trans * pya.DPoint(x, y)
@@ -349,8 +349,16 @@ def draw_row(drawing, row):
                 drawing.via(VIA3, point.x, point.y)
 
 
+def shield(supply, index):
+    return "%s shield %d" % (supply, index)
+
+
+def shield_supply(net):
+    return net.split()[0] if " shield " in net else None
+
+
 def order_nets(nets, order):
-    first = [net for net in order if net in nets]
+    first = [net for net in order if net in nets or shield_supply(net) or not net]
     return first + [net for net in nets if net not in order]
 
 
@@ -521,8 +529,8 @@ for device in pfd_devices:
 
 def pfd_track_slots(nets):
     # a side's own net shares its track line with its mirror image on the other side
-    head = [[net] for net in ("UP", "UPB") if net in nets]
-    tail = [[net] for net in ("DNB", "DN") if net in nets]
+    head = [[shield("VDD", 3)], [], ["UP"], [], ["UPB"], [], [shield("VDD", 4)]]
+    tail = [[shield("VSS", 3)], [], ["DNB"], [], ["DN"], [], [shield("VSS", 4)]]
     middle = [net for net in nets if net not in ("UP", "UPB", "DNB", "DN")]
     local = {}
     for net in middle:
@@ -630,20 +638,23 @@ if missing:
 
 # track order from the bottom of each channel
 # the output pair sits next to its own switch row, where its long runs to the spines have no long neighbour,
-# and each switch-gate pair is shielded by a supply track
+# and each switch-gate pair lies between two supply tracks, so both wires of a pair have the same neighbours
+# an empty track ("") on each side of a gate wire keeps its coupling, and with it the switch-gate load, low
 channels = [
     Channel("pfd", pfd_n, pfd_p, None),
     Channel("p_pump", row2, row1, ["CPOUT", "DUMMY", "xcp.pswitch", "xcp.psource", "xbias.pinput", "VBPC", "VBP",
-                                   "VDD", "UPB", "UP"]),
-    Channel("n_pump", row4, row3, ["DN", "DNB", "VSS", "VBN", "VBNC", "xcp.nsource", "xbias.ninput", "xbias.npoutput",
-                                   "xbias.notaoutput", "VBP", "VBPC", "OTA_BIAS", "IREF", "xcp.nswitch", "CPOUT", "DUMMY"]),
+                                   "VDD", "", "UPB", "", "UP", "", shield("VDD", 5)]),
+    Channel("n_pump", row4, row3, [shield("VSS", 5), "", "DN", "", "DNB", "", "VSS", "VBN", "VBNC", "xcp.nsource",
+                                   "xbias.ninput", "xbias.npoutput", "xbias.notaoutput", "VBP", "VBPC", "OTA_BIAS",
+                                   "IREF", "xcp.nswitch", "CPOUT", "DUMMY"]),
 ]
 blocks = [channels[2], channels[1], channels[0]]
 
 # spines join a net's tracks in different channels, inner first
-left_spines = ["CPOUT", "VBP", "UPB", "UP"]
-right_spines = ["DUMMY", "VBPC", "DNB", "DN"]
+left_spines = ["CPOUT", "VBP", shield("VDD", 1), "", "UPB", "", "UP", "", shield("VDD", 2)]
+right_spines = ["DUMMY", "VBPC", shield("VSS", 1), "", "DNB", "", "DN", "", shield("VSS", 2)]
 matched = ["UP", "UPB", "DN", "DNB"]
+equal_length = [matched, ["CPOUT", "DUMMY"]]
 channel_nets = {}
 for channel in channels:
     for net in channel.nets():
@@ -651,8 +662,9 @@ for channel in channels:
 for net, found in channel_nets.items():
     if len(found) > 1 and net not in ("VDD", "VSS") and net not in left_spines + right_spines:
         left_spines.append(net)
-left_spines = [net for net in left_spines if len(channel_nets.get(net, [])) > 1]
-right_spines = [net for net in right_spines if len(channel_nets.get(net, [])) > 1]
+left_spines = [net for net in left_spines if len(channel_nets.get(net, [])) > 1 or shield_supply(net) or not net]
+right_spines = [net for net in right_spines if len(channel_nets.get(net, [])) > 1 or shield_supply(net) or not net]
+spines = [net for net in left_spines + right_spines if net]
 
 
 # vertical floorplan
@@ -683,7 +695,8 @@ for channel in blocks:
     bottom = snap(lower.base + lower.height() + 0.9 + CHANNEL_MARGIN)
     for index, slot in enumerate(slots):
         for net in slot:
-            channel.tracks[net] = snap(bottom + index * TRACK_PITCH)
+            if net:
+                channel.tracks[net] = snap(bottom + index * TRACK_PITCH)
     top = bottom + (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
     upper.base = snap(top + 0.9 + upper.height())
     rail_bottom = upper.base + BACK_GAP
@@ -703,7 +716,9 @@ height = y - BLOCK_GAP
 for row in all_rows:
     draw_row(drawing, row)
 
+extents = {}
 for channel in channels:
+    xs = {}
     for row in (channel.lower, channel.upper):
         for net, x, y in row.points():
             track = channel.tracks[net]
@@ -713,12 +728,10 @@ for channel in channels:
             else:
                 drawing.rect(METAL4, x - WIRE / 2, track - 0.15, x + WIRE / 2, y + 0.15)
                 drawing.via(VIA3, x, track)
-
-    xs = {}
-    for row in (channel.lower, channel.upper):
-        for net, x, y in row.points():
             xs.setdefault(net, []).append(x)
-    for net, track in channel.tracks.items():
+    for net in channel.tracks:
+        if shield_supply(net):
+            continue
         left, right = min(xs[net]), max(xs[net])
         if net in spine_x:
             left, right = min(left, spine_x[net]), max(right, spine_x[net])
@@ -728,19 +741,87 @@ for channel in channels:
             right = vss_strap[1]
         if right - left < 0.3:
             left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
-        drawing.rect(METAL3, left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+        extents[channel.name, net] = [left, right]
 
 spans = {}
-for net in left_spines + right_spines:
-    tracks = [channel.tracks[net] for channel in channel_nets[net]]
-    spans[net] = [min(tracks), max(tracks)]
+for net in spines:
+    if not shield_supply(net):
+        tracks = [channel.tracks[net] for channel in channel_nets[net]]
+        spans[net] = [min(tracks), max(tracks)]
 matched_span = [min(spans[net][0] for net in matched if net in spans), max(spans[net][1] for net in matched if net in spans)]
-for net in left_spines + right_spines:
-    low, high = matched_span if net in matched else spans[net]
+for net in spines:
+    if net in matched or shield_supply(net):
+        spans[net] = matched_span
+
+# equal runs from driver to pair, the shorter ones run on past the pair on the pump channel
+# in the pfd channel only the drivers count, because a gate net also feeds the reset there
+def run_length(net):
+    length = spans[net][1] - spans[net][0]
+    for channel in channel_nets[net]:
+        drivers = channel is channels[0]
+        taps = [(x, abs(channel.tracks[net] - y)) for row in (channel.lower, channel.upper)
+                for other, x, y in row.points(gates=not drivers) if other == net]
+        length += sum(stub for _, stub in taps) + max(abs(x - spine_x[net]) for x, _ in taps)
+    return length
+
+
+runs = {}
+for group in equal_length:
+    lengths = {net: run_length(net) for net in group}
+    longest = max(lengths.values())
+    for net in group:
+        extent = extents[channel_nets[net][-1].name, net]
+        end = 1 if spine_x[net] < 0 else 0
+        extent[end] += (longest - lengths[net]) * (1 if end else -1)
+        if abs(extent[end]) > half_width:
+            raise ValueError("%s: no room to lengthen its track by %.2f um" % (net, longest - lengths[net]))
+        runs[net] = (lengths[net], longest)
+
+# each gate wire lies beside its partner and a supply only
+partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
+lines = [sorted(channel.tracks, key=lambda net: channel.tracks[net]) for channel in channels]
+lines += [[net for net in left_spines if net], [net for net in right_spines if net]]
+for line in lines:
+    for index, net in enumerate(line):
+        if net not in partner:
+            continue
+        for other in line[max(index - 1, 0):index] + line[index + 1:index + 2]:
+            if other != partner[net] and other not in ("VDD", "VSS") and not shield_supply(other):
+                raise ValueError("%s runs beside %s" % (net, other))
+
+# shield tracks cover their neighbours and end on their own strap
+for channel in channels:
+    order = sorted(channel.tracks, key=lambda net: channel.tracks[net])
+    for index, net in enumerate(order):
+        supply = shield_supply(net)
+        if not supply:
+            continue
+        beside = [extents[channel.name, other] for other in order[max(index - 1, 0):index + 2]
+                  if (channel.name, other) in extents and other in matched]
+        left, right = min(extent[0] for extent in beside), max(extent[1] for extent in beside)
+        if supply == "VDD":
+            left = vdd_strap[0]
+        else:
+            right = vss_strap[1]
+        extents[channel.name, net] = [left, right]
+
+for channel in channels:
+    for net, track in channel.tracks.items():
+        left, right = extents[channel.name, net]
+        drawing.rect(METAL3, left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+
+for net in spines:
+    low, high = spans[net]
     x = spine_x[net]
     drawing.rect(METAL2, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
-    for channel in channel_nets[net]:
-        drawing.via(VIA2, x, channel.tracks[net])
+    supply = shield_supply(net)
+    for channel in channels:
+        for other, track in channel.tracks.items():
+            left, right = extents[channel.name, other]
+            if supply and supply in (other, shield_supply(other)) and left <= x <= right and low <= track <= high:
+                drawing.via(VIA2, x, track)
+            elif other == net:
+                drawing.via(VIA2, x, track)
 
 
 # supplies, wells and ties
@@ -819,3 +900,4 @@ options.gds2_write_timestamps = False
 drawing.layout.write(OUTPUT, options)
 box = drawing.top.dbbox()
 print("enndz_core: %.2f x %.2f um, %d devices" % (box.width(), box.height(), len(devices)))
+print("driver to pair: " + ", ".join("%s %.2f um" % (net, runs[net][1]) for group in equal_length for net in group))
