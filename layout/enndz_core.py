@@ -37,6 +37,7 @@ TAP_PITCH = 3.0
 BLOCK_GAP = 2.0
 CHANNEL_MARGIN = 0.6
 SPINE_PITCH = 0.6
+LINE_GAP = 0.8
 STRAP = 2.0
 
 
@@ -527,18 +528,62 @@ for device in pfd_devices:
             local_order.append(key)
 
 
-def pfd_track_slots(nets):
-    # a side's own net shares its track line with its mirror image on the other side
+def terminal_spans(channel):
+    # x extent of each net, and its terminals on the upper row less those on the lower
+    spans = {}
+    lean = {}
+    for row, weight in ((channel.lower, -1), (channel.upper, 1)):
+        base = row.base
+        row.base = 0.0 if base is None else base
+        for net, x, _ in row.points():
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+            lean[net] = lean.get(net, 0) + weight
+        row.base = base
+    return spans, lean
+
+
+def upward(lines, lean):
+    # lines whose nets mostly serve the upper row lie nearer to it, which shortens the stubs
+    return sorted(lines, key=lambda line: sum(lean[net] for net in line) / len(line))
+
+
+def pack(units, spans):
+    # left-edge packing, a unit joins the first line where its tracks keep clear of the others
+    lines = []
+    for unit in sorted(units, key=lambda unit: min(spans[net][0] for net in unit)):
+        for line in lines:
+            if all(spans[a][1] + LINE_GAP < spans[b][0] or spans[b][1] + LINE_GAP < spans[a][0]
+                   for a in unit for b in line):
+                line.extend(unit)
+                break
+        else:
+            lines.append(list(unit))
+    return lines
+
+
+def pfd_track_slots(channel, nets):
+    # a side's own net shares its line with its mirror image, so the halves pack alike
     head = [[shield("VDD", 3)], [], ["UP"], [], ["UPB"], [], [shield("VDD", 4)]]
     tail = [[shield("VSS", 3)], [], ["DNB"], [], ["DN"], [], [shield("VSS", 4)]]
     middle = [net for net in nets if net not in ("UP", "UPB", "DNB", "DN")]
+    spans, lean = terminal_spans(channel)
+    for net in middle:
+        low, high = spans[net]
+        if net in spine_x:
+            low, high = min(low, spine_x[net]), max(high, spine_x[net])
+        if net == "VDD":
+            low = vdd_strap[0]
+        if net == "VSS":
+            high = vss_strap[1]
+        spans[net] = (low, high)
     local = {}
     for net in middle:
         if net_key(net) is not None:
             local.setdefault(net_key(net), []).append(net)
-    mirrored_slots = [sorted(local[key]) for key in local_order if key in local]
-    shared = [[net] for net in middle if net_key(net) is None]
-    return head + mirrored_slots + shared + tail
+    mirrored = upward(pack([sorted(local[key]) for key in local_order if key in local], spans), lean)
+    shared = upward(pack([[net] for net in middle if net_key(net) is None], spans), lean)
+    return head + mirrored + shared + tail
 
 
 # charge pump and bias mirror, placed from tables
@@ -691,7 +736,10 @@ for channel in blocks:
     rails.append((lower.supply, y, y + RAIL, lower.kind))
     lower.base = snap(y + RAIL + BACK_GAP)
     nets = channel.nets()
-    slots = pfd_track_slots(nets) if channel.order is None else [[net] for net in order_nets(nets, channel.order)]
+    if channel.order is None:
+        slots = pfd_track_slots(channel, nets)
+    else:
+        slots = [[net] for net in order_nets(nets, channel.order)]
     bottom = snap(lower.base + lower.height() + 0.9 + CHANNEL_MARGIN)
     for index, slot in enumerate(slots):
         for net in slot:
