@@ -583,6 +583,9 @@ def pfd_track_slots(channel, nets):
             local.setdefault(net_key(net), []).append(net)
     mirrored = upward(pack([sorted(local[key]) for key in local_order if key in local], spans), lean)
     shared = upward(pack([[net] for net in middle if net_key(net) is None], spans), lean)
+    # the two pairs share their lines when they meet no driver or reset gate of the other side
+    if max(spans[net][1] for net in ("UP", "UPB")) + LINE_GAP < min(spans[net][0] for net in ("DN", "DNB")):
+        return [up + dn for up, dn in zip(head, tail)] + mirrored + shared
     return head + mirrored + shared + tail
 
 
@@ -825,33 +828,44 @@ for group in equal_length:
             raise ValueError("%s: no room to lengthen its track by %.2f um" % (net, longest - lengths[net]))
         runs[net] = (lengths[net], longest)
 
-# each gate wire lies beside its partner and a supply only
-partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
-lines = [sorted(channel.tracks, key=lambda net: channel.tracks[net]) for channel in channels]
-lines += [[net for net in left_spines if net], [net for net in right_spines if net]]
-for line in lines:
-    for index, net in enumerate(line):
-        if net not in partner:
-            continue
-        for other in line[max(index - 1, 0):index] + line[index + 1:index + 2]:
-            if other != partner[net] and other not in ("VDD", "VSS") and not shield_supply(other):
-                raise ValueError("%s runs beside %s" % (net, other))
-
-# shield tracks cover their neighbours and end on their own strap
+# shield tracks cover their pair and end on their own strap
 for channel in channels:
-    order = sorted(channel.tracks, key=lambda net: channel.tracks[net])
-    for index, net in enumerate(order):
+    for net in channel.tracks:
         supply = shield_supply(net)
         if not supply:
             continue
-        beside = [extents[channel.name, other] for other in order[max(index - 1, 0):index + 2]
-                  if (channel.name, other) in extents and other in matched]
-        left, right = min(extent[0] for extent in beside), max(extent[1] for extent in beside)
+        pair = ("UP", "UPB") if supply == "VDD" else ("DN", "DNB")
+        covered = [extents[channel.name, other] for other in pair if (channel.name, other) in extents]
+        left, right = min(extent[0] for extent in covered), max(extent[1] for extent in covered)
         if supply == "VDD":
             left = vdd_strap[0]
         else:
             right = vss_strap[1]
         extents[channel.name, net] = [left, right]
+
+# each gate wire lies beside its partner and a supply only, within two lines or spines
+partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
+
+
+def beside(net, other):
+    if other != partner[net] and other not in ("VDD", "VSS") and not shield_supply(other):
+        raise ValueError("%s runs beside %s" % (net, other))
+
+
+for channel in channels:
+    for net in partner:
+        if net not in channel.tracks:
+            continue
+        left, right = extents[channel.name, net]
+        for other, track in channel.tracks.items():
+            low, high = extents[channel.name, other]
+            if other != net and abs(track - channel.tracks[net]) < 2.5 * TRACK_PITCH and low < right and high > left:
+                beside(net, other)
+for line in ([net for net in left_spines if net], [net for net in right_spines if net]):
+    for index, net in enumerate(line):
+        if net in partner:
+            for other in line[max(index - 1, 0):index] + line[index + 1:index + 2]:
+                beside(net, other)
 
 for channel in channels:
     for net, track in channel.tracks.items():
