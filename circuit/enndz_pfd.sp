@@ -63,8 +63,26 @@ XMpa p1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-
 XMpf y f p1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
 .ends
 
-.subckt enndz_pfd_side vdd vss in_a sel_a in_b sel_b hold up dn stretch clear on on_b reset_b
-+ wn_out=3u wp_out=3u w_fast=3u w_pass=2u wn_q=2u wp_q=3u
+* y = not(a*b + c), with a and b in both stack positions so that neither input is the slow one
+.subckt enndz_pfd_aoi21s a b c y vdd vss wn=0.6u wp=1.2u
+XMna1 y a xa vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XMnb1 xa b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XMnb2 y b xb vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XMna2 xb a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XMnc y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.34e-6} as={wn*0.34e-6} pd={2*(wn+0.34e-6)} ps={2*(wn+0.34e-6)}
+XMpc p c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XMpa y a p vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+XMpb y b p vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.34e-6} as={wp*0.34e-6} pd={2*(wp+0.34e-6)} ps={2*(wp+0.34e-6)}
+.ends
+
+* switch-gate driver, two fingers a device
+.subckt enndz_pfd_drv a y vdd vss wn=4u wp=6u
+XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=2 ad={wn*0.19e-6} as={wn*0.34e-6} pd={wn+0.76e-6} ps={2*wn+1.36e-6}
+XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.19e-6} as={wp*0.34e-6} pd={wp+0.76e-6} ps={2*wp+1.36e-6}
+.ends
+
+.subckt enndz_pfd_side vdd vss in_a sel_a in_b sel_b hold up_on dn_on stretch clear q q_b_late reset_b
++ w_pass=1.5u wn_q=2u wp_q=3u
 
 * selector, same structure and load on both sides
 * the select transistor sits above the data transistor, so the idle input cannot kick the used path
@@ -73,15 +91,14 @@ Xsel_b sel_b in_b pass_b vdd vss enndz_pfd_nand2 wn=1u wp=1u
 Xclk pass_a pass_b clock vdd vss enndz_pfd_nand2 wn=1.6u wp=1.6u
 Xclkb clock clock_b vdd vss enndz_pfd_inv
 
-* side reset, low while both switch gates are on or the side is held
-* wide because this gate sits in the overlap loop
-Xrst up dn hold reset_b vdd vss enndz_pfd_aoi21 wn=3u wp=3u
+* side reset, low while both pairs are fully on or the side is held
+Xrst up_on dn_on hold reset_b vdd vss enndz_pfd_aoi21s wn=2u wp=2u
 Xclrb clear hold clear_b vdd vss enndz_pfd_nor2
 
 * flip-flop
 Xarm clock_b armed reset_b armed_b vdd vss enndz_pfd_oai21 wn=0.8u wp=0.8u
 Xarmi armed_b armed vdd vss enndz_pfd_inv wn=0.8u wp=1u
-* the 4 um reset pull-up also sits in the overlap loop
+* the 4 um reset pull-up sits in the overlap loop
 Xq reset_b clock armed keep q q_b vdd vss enndz_pfd_latch wn=1.5u wp=4u
 Xqi q_b q vdd vss enndz_pfd_inv wn={wn_q} wp={wp_q}
 
@@ -92,27 +109,37 @@ Xkarmb keep_armed keep_armed_b vdd vss enndz_pfd_inv
 Xkeep clear_b clock keep_armed keep keep_b vdd vss enndz_pfd_latch4
 Xkeepi keep_b keep vdd vss enndz_pfd_inv
 
-* switch driver
-* the pass gate stands in for the q inverter delay, so both driver inputs move together
+* the pass gate stands in for the q inverter, so q and q_b_late move together
 XMtn q_b vdd q_b_late vss sg13_lv_nmos w={w_pass} l=0.13u ng=1 ad={w_pass*0.34e-6} as={w_pass*0.34e-6} pd={2*(w_pass+0.34e-6)} ps={2*(w_pass+0.34e-6)}
 XMtp q_b vss q_b_late vdd sg13_lv_pmos w={w_pass} l=0.13u ng=1 ad={w_pass*0.34e-6} as={w_pass*0.34e-6} pd={2*(w_pass+0.34e-6)} ps={2*(w_pass+0.34e-6)}
-* reset_b pulls the driver input up one stage before the latch does, to shorten the overlap
-XMfast q_b_late reset_b vdd vdd sg13_lv_pmos w={w_fast} l=0.13u ng=1 ad={w_fast*0.34e-6} as={w_fast*0.34e-6} pd={2*(w_fast+0.34e-6)} ps={2*(w_fast+0.34e-6)}
-Xout_on q_b_late on vdd vss enndz_pfd_inv wn={wn_out} wp={wp_out}
-Xout_off q on_b vdd vss enndz_pfd_inv wn={wn_out} wp={wp_out}
 .ends
 
 .subckt enndz_pfd VDD VSS REF FB HOLD_UP HOLD_DN FB_SEL UP UPB DN DNB
 
 Xselb FB_SEL fb_sel_b VDD VSS enndz_pfd_inv
 
-* the pmos switch gates cross low and the nmos switch gates cross high, set by drive ratio
-* up side has a strong pull-down and 6 um for the 26 um switch gates
-Xup VDD VSS REF VDD FB VSS HOLD_UP UP DN stretch clear UP UPB reset_up_b enndz_pfd_side
-+ wn_out=6u wp_out=6u w_fast=2u w_pass=1u wn_q=3u wp_q=5u
-* dn side has a weak pull-down, and its wider fast pull-up narrows the gap between the UP and DN widths
-Xdn VDD VSS FB fb_sel_b REF FB_SEL HOLD_DN UP DN stretch clear DN DNB reset_dn_b enndz_pfd_side
-+ wn_out=1u wp_out=5u w_fast=4u w_pass=1u wn_q=3u wp_q=5u
+Xup VDD VSS REF VDD FB VSS HOLD_UP up_on dn_on stretch clear up_q up_q_b reset_up_b enndz_pfd_side
++ w_pass=3u wn_q=3u wp_q=5u
+Xdn VDD VSS FB fb_sel_b REF FB_SEL HOLD_DN up_on dn_on stretch clear dn_q dn_q_b reset_dn_b enndz_pfd_side
++ w_pass=3u wn_q=3u wp_q=5u
+
+* up driver, pmos pair
+* both gates switch together so that their gate-source kicks on pswitch cancel, and the falls lead a little
+Xu_off up_q up_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
+Xu_on up_q_b upb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
+Xd_up up_pre UP VDD VSS enndz_pfd_drv wn=14u wp=20u
+Xd_upb upb_pre UPB VDD VSS enndz_pfd_drv wn=14u wp=20u
+
+* dn driver, nmos pair
+* the rises lead a little
+Xn_off dn_q dn_pre VDD VSS enndz_pfd_inv wn=2u wp=3u
+Xn_on dn_q_b dnb_pre VDD VSS enndz_pfd_inv wn=2u wp=3u
+Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=6u wp=12u
+Xd_dnb dnb_pre DNB VDD VSS enndz_pfd_drv wn=6u wp=12u
+
+* reset sensing, a restoring stage on the output gate of each pair
+Xs_up UPB up_on VDD VSS enndz_pfd_inv wn=1.5u wp=2u
+Xs_dn DNB dn_on VDD VSS enndz_pfd_inv wn=1.5u wp=2u
 
 * keeper window, the reset stretched by five stages to cover the flip-flop recovery
 Xany reset_up_b reset_dn_b reset_any VDD VSS enndz_pfd_nand2
