@@ -127,15 +127,15 @@ Xdn VDD VSS FB fb_sel_b REF FB_SEL HOLD_DN up_on dn_on stretch clear dn_q dn_q_b
 * both gates switch together so that their gate-source kicks on pswitch cancel, and the falls lead a little
 Xu_off up_q up_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xu_on up_q_b upb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
-Xd_up up_pre UP VDD VSS enndz_pfd_drv wn=14u wp=20u
-Xd_upb upb_pre UPB VDD VSS enndz_pfd_drv wn=14u wp=20u
+Xd_up up_pre UP VDD VSS enndz_pfd_drv wn=16u wp=20u
+Xd_upb upb_pre UPB VDD VSS enndz_pfd_drv wn=16u wp=20u
 
 * dn driver, nmos pair
 * the rises lead a little
-Xn_off dn_q dn_pre VDD VSS enndz_pfd_inv wn=2u wp=3u
-Xn_on dn_q_b dnb_pre VDD VSS enndz_pfd_inv wn=2u wp=3u
-Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=6u wp=12u
-Xd_dnb dnb_pre DNB VDD VSS enndz_pfd_drv wn=6u wp=12u
+Xn_off dn_q dn_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
+Xn_on dn_q_b dnb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
+Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=9u wp=18u
+Xd_dnb dnb_pre DNB VDD VSS enndz_pfd_drv wn=9u wp=18u
 
 * reset sensing, a restoring stage on the output gate of each pair
 Xs_up UPB up_on VDD VSS enndz_pfd_inv wn=1.5u wp=2u
