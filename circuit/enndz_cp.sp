@@ -28,8 +28,8 @@ XPC8 pswitch VBPC psource VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=
 XPC9 pswitch VBPC psource VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * pmos switch pair
-XPOUT CPOUT UPB pswitch VDD sg13_lv_pmos w=26u l=0.13u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u
-XPDUM DUMMY UP pswitch VDD sg13_lv_pmos w=26u l=0.13u ng=4 ad=4.94p as=6.89p pd=27.52u ps=41.12u
+XPOUT CPOUT UPB pswitch VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
+XPDUM DUMMY UP pswitch VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
 * nmos switch pair
 XNOUT CPOUT DN nswitch VSS sg13_lv_nmos w=13u l=0.13u ng=2 ad=2.47p as=4.42p pd=13.76u ps=27.36u
