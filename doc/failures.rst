@@ -100,6 +100,15 @@ Window outside the run
    With the first REF edge at 10 ns, the first centred window started before time zero. The first edge is
    now at 20 ns.
 
+Dead-zone ratios set by the simulator's tolerance
+   The first accuracy rerun of the deadzone bench at tt, with reltol, abstol, vntol, chgtol and the time
+   step all ten times tighter, moved Q by +0.06 to +0.15 fC at 0 and +-10 ps against 0.05 fC, and
+   tightening either the tolerances alone or the time step alone moved it as far. At reltol = 1e-4 the
+   gear integration leaves about 0.1 fC a window, which is 10 percent of the charge at 10 ps, so
+   ratio_dn read 1.134 where the tight runs read 1.036 to 1.061. The deck now runs at reltol = 1e-5
+   (1.5 times the CPU time), and its own tenfold-tight rerun at tt moved Q by 0.010, 0.002 and 0.030 fC
+   at 0, +10 and -10 ps, and 0.006 and 0.018 fC at +2 and -2 ps.
+
 Open rows
 ---------
 

@@ -72,14 +72,33 @@ filter over 10 pF).
 
 | block | file | contents |
 |---|---|---|
-| enndz_pfd | circuit/enndz_pfd.sp | input selectors, two static D flip-flops with reset, holds and keepers, reset from the switch gates, switch drivers |
+| enndz_pfd | circuit/enndz_pfd.sp | input selectors, two static D flip-flops with reset, holds and keepers, reset sensed from the switch gates, switch drivers per side |
 | enndz_cp | circuit/enndz_cp.sp | cascoded PMOS and NMOS sources of ten units each, two differential switch pairs, 2 pF dummy-node decoupling |
-| enndz_ota | circuit/enndz_ota.sp | dummy-node buffer: NMOS pair with resistively coupled loads driving a class-AB output |
 | enndz_bias | circuit/enndz_bias.sp | cascode mirror from IREF, one unit of each pump device, 10 uA for the OTA |
+| enndz_core | circuit/enndz_core.sp | enndz_pfd, enndz_cp and enndz_bias with their wiring, drawn as one cell by layout/enndz_core.py |
+| enndz_ota | circuit/enndz_ota.sp | dummy-node buffer |
 | enndz_filter | circuit/enndz_filter.sp | rppd 8 kOhm in series with 100 pF of cap_cmim, shunted by 10 pF |
 | enndz_mux | circuit/enndz_mux.sp | loop transmission gate and pad T-switch whose middle node is tied to DUMMY when off |
-| enndz_core | circuit/enndz_core.sp | enndz_pfd and enndz_cp with their switch-gate wire loads |
 | enndz | circuit/enndz.sp | the whole circuit with its top-level wire loads |
+
+The core is the only drawn block. Every bench that holds it simulates its extracted netlist (capacitance
+only), and the OTA, filter and mux are simulated from their schematics with estimated wire loads at the
+level that owns each net.
+
+## Layout
+
+![enndz_core](doc/enndz_core.png)
+
+layout/enndz_core.py draws enndz_core in KLayout's batch mode from the kit's PCells and writes
+build/gds/enndz_core.gds, which is not committed. It reads the PFD from its schematic and places each
+side's gates as columns on one NMOS and one PMOS row, with the selectors, flip-flops, keepers and reset
+logic mirrored about the cell's vertical axis and the drivers per side. The pump sits on the axis. Its
+PMOS source units and the mirror's PMOS reference unit form one common-centroid row with the reference at
+the centre and a dummy at each end, the NMOS units a second row, and the switch pairs sit on the axis so
+that CPOUT and DUMMY leave on wires of equal length. The pump table of the script is checked against the
+schematic at every build. The four switch-gate wires run the same length from driver to pair, each
+between its partner and a supply shield. layout/png.py draws the picture above. layout/rules.py measures
+LU.b and the wide-line spacing rules on the GDS on its own, and `make rules` runs it in CI.
 
 ## Ports
 
@@ -102,15 +121,18 @@ around the change of TEST, and the holds are released on a falling REF edge.
 
 ## Using the project
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with `venv`, and the
-`signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is signed off.
-Two commands do all the set-up on a fresh machine (a Python environment with numpy and pytest in
-build/venv):
+The project needs ngspice 45, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with `venv`,
+and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is
+signed off. The make targets do all the set-up on a fresh machine (a Python environment with numpy,
+pytest and the klayout module in build/venv).
 
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the loop bench at tt, which prints kpd |
-| `make test` | the tests: pytest, then `signoff run` on every configuration in signoff/, then the open items |
+| `make gds` | draws build/gds/enndz_core.gds |
+| `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/, then the open items |
+| `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances and time step ten times tighter (outside CI) |
+| `make crossings` | each block's shortest benches at the crossings of the supply, temperature and passive ranges (outside CI) |
 
 `signoff sim signoff/enndz.toml BENCH --corner tt` runs one bench while designing.
 `python3 -m enndz_meas.stimuli` rewrites the generated source files in benches/stimuli/.
@@ -125,14 +147,15 @@ CPOUT in one window, and a phase is held for two windows of which the second is 
 | bench | circuit | figures |
 |---|---|---|
 | loop | enndz into its filter, 0.5 pF VCO load | kpd = (Q(+100 ps) - Q(-100 ps)) / 200 ps, charge from the VSSF current |
-| deadzone | enndz_core, OTA and bias, CPOUT held at 0.55 V | dead-zone ratios at +-10 and +-2 ps, static phase offset, mean DUMMY minus CPOUT between pulses |
-| mismatch | the same, forced UP then forced DN along a CPOUT ramp from 0.40 to 0.68 V | worst abs(Iup - Idn) over their mean |
+| deadzone | enndz_core and OTA, CPOUT held at 0.55 V, reltol = 1e-5 | dead-zone ratios at +-10 and +-2 ps, static phase offset, UP and DN gains and their balance, mean DUMMY minus CPOUT between pulses, switch-node excursions, gate edge, pulse skew, overlap, end shift and pump settling |
+| mismatch | enndz_core and OTA, forced UP then forced DN along a CPOUT ramp from 0.40 to 0.68 V | worst abs(Iup - Idn) over their mean |
 | ripple | enndz, inputs in phase, filter from 0.55 V, pad at VSS through the kit's analog pad | in-cycle peak-to-peak on VCTRL, supply power with IREF |
-| frequency | enndz_core, OTA and bias, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
+| frequency | enndz_core and OTA, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
 | slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
 | testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V | pad against in-loop current, forced UP and DN, charge on leaving the test |
 | ota_loop | OTA with the pump as its load, loop broken at the inverting input | phase margin idle, sourcing and sinking 100 uA |
-| startup | enndz_core, OTA and bias, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
+| core | enndz_core alone (its own configuration) with the OTA, CPOUT held at 0.55 V, phases 0 and +-100 ps | kpd from the CPOUT current |
+| startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
