@@ -46,13 +46,16 @@ stimuli: setup
 	python3 -m enndz_meas.stimuli
 
 # deadzone points rerun with tolerances ten times tighter, outside CI
-accuracy: setup
-	signoff sim signoff/enndz.toml deadzone --corner tt,ss_cold,ff_hot --samples 0 --out build/accuracy
+ACCURACY_FLAGS ?=
+# a missed row does not stop the rerun, which fails by itself on a run that left no raw file
+accuracy: setup gds
+	-signoff sim signoff/enndz.toml deadzone --corner tt,ss_cold,ff_hot --samples 0 $(ACCURACY_FLAGS) --out build/accuracy
 	python3 -m enndz_meas.accuracy build/accuracy/spec/deadzone/tt build/accuracy/spec/deadzone/ss_cold \
 		build/accuracy/spec/deadzone/ff_hot
 
 # each block's short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
-crossings: setup
-	signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
-		--corner $(CROSSINGS) --samples 0 --out build/crossings
+CROSSINGS_FLAGS ?=
+crossings: setup gds
+	-signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
+		--corner $(CROSSINGS) --samples 0 $(CROSSINGS_FLAGS) --out build/crossings

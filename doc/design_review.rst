@@ -153,9 +153,9 @@ it was revised after those runs.
        ps REF glitch was taken as an edge (and a 20 mV REF gave perfect figures), testmode figures read
        past the end of a short run, and a two-plot raw file was read as its first plot.
      - serious
-     - Q(0) from the second window of the zero-phase pair, REF edges checked against the period and a logic
+     - Q(0) from the zero-phase window after the settling windows, REF edges checked against the period and a logic
        swing, windows bounds-checked, and one transient plot or an error.
-     - test_deadzone_offset_comes_from_the_zero_phase_pair, test_ref_glitch_fails,
+     - test_deadzone_offset_comes_from_the_zero_phase_window, test_ref_glitch_fails,
        test_ref_without_logic_swing_fails, test_testmode_short_run_fails, test_two_plots_fail, each failing
        before its fix
    * - R21

@@ -198,7 +198,7 @@ def test_recovery_time_first_return_and_settled():
         figures.recovery_time(time, np.full_like(time, 5e-3), 0.0)
 
 
-def test_deadzone_offset_comes_from_the_zero_phase_pair():
+def test_deadzone_offset_comes_from_the_zero_phase_window():
     # a charge left over in the second settling window must not enter Q(0)
     time, ref, current = train(s.DEADZONE_PHASES)
     settle = s.ref_edge(1)
