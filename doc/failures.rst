@@ -109,13 +109,12 @@ Dead-zone ratios set by the simulator's tolerance
    (1.5 times the CPU time), and its own tenfold-tight rerun at tt moved Q by 0.010, 0.002 and 0.030 fC
    at 0, +10 and -10 ps, and 0.006 and 0.018 fC at +2 and -2 ps.
 
-Open rows
----------
+Offset and dead-zone rows at the corners
+----------------------------------------
 
-These failures are not fixed yet. Each attempt is kept so that a row can be judged out of reach only
-after three.
+Each attempt is kept, so that a row can be judged out of reach only after three.
 
-Static phase offset at ss_cold and ff_hot, dead-zone ratio below zero at ss_cold
+Static phase offset at ss_cold and ff_hot, dead-zone ratio above the limit at ss_cold
    The core reads +5.8 ps of offset at tt, -26.7 ps at ss_cold and +39.1 ps at ff_hot, and
    G(-10 ps) is 1.35 times the mean gain at ss_cold. The UP gain is 116 to 125 uA against a 100 uA
    pump. Two causes were found. The UP and DN switch pairs cross at opposite levels (make before break),
@@ -150,3 +149,45 @@ Static phase offset at ss_cold and ff_hot, dead-zone ratio below zero at ss_cold
 
    The next step is at the PFD: DN and DNB must cross high enough at ss_cold that one NMOS switch always
    conducts, and both reset inputs must lag their own pair's crossing equally.
+
+Restoring sense stages and per-gate drivers
+   The PFD was rebuilt as the plan's revision asks. Each pair's output-side gate (UPB, DNB) is sensed by
+   its own restoring inverter, the reset gate holds both inputs in both stack positions, and each of the
+   four switch gates has its own pre-inverter and two-finger driver. Figures below are from the deadzone
+   bench on the schematic at reltol = 1e-4, the deck's tolerance at the time, which reads the ratios up
+   to 0.1 high (see the note on the simulator's tolerance above).
+
+   =========== ============================================================= ================================== =========
+   attempt     change                                                        result                             taken
+   =========== ============================================================= ================================== =========
+   7           restoring stages, symmetric reset gate, per-gate drivers with  tt: spo -45.7 ps, gain balance      no
+               skewed pre-inverters (1.5u against 6u)                        0.8 %, UPB falls 88 ps before UP
+                                                                             rises, PMOS switch node 169 mV
+   8           balanced pre-inverters and drivers, both gates of a pair      tt / ss_cold / ff_hot: spo 9.8 /   no
+               switching together                                            23.5 / -7.2 ps, gain balance 4.3 /
+                                                                             0.8 / 7.2 %
+   9           pre-inverters skewed towards the conducting level             tt: gain balance 11.1 %, skew 33   no
+                                                                             ps, the gate kicks no longer cancel
+   10          stronger pull-up in the PMOS-pair pre-inverters, larger       tt: gain balance 5.3 %, PMOS       no
+               sense stages and reset gate                                   switch node 116 mV
+   11          larger q inverter and pass gate on the UP side                tt: spo 54.6 ps, skew 79.6 ps      no
+   12          both chains given the same q inverter, pass gate and          spo -0.6 / 6.1 / -20.5 ps, ratios  yes
+               pre-inverters, drivers 16u/20u (UP) and 9u/18u (DN)           within 1.06 to 1.22, gain balance
+                                                                             within 2.3 %
+   13          weaker pull-down in the NMOS-pair drivers                     ff_hot spo -25.7 ps                no
+   14          stronger pull-up in the NMOS-pair drivers                     ff_hot spo -22.4 ps                no
+   15          PMOS-pair pre-inverters 3u/6u                                 ff_hot spo -25.2 ps                no
+   16          attempt 12 with the PMOS switch pair narrowed from 26 to 18   spo 0.8 / 6.7 / -16.6 ps, ratios   yes
+               um, which cuts the edge charge at the UP edges                1.07 to 1.20, gain balance within
+                                                                             2.4 %
+   =========== ============================================================= ================================== =========
+
+   Attempt 16 meets offset, deadzone_up, deadzone_dn and gain_balance at tt, ss_cold and ff_hot on the
+   schematic, and at reltol = 1e-5 the same circuit reads ratios of 1.04 to 1.08 and offsets of -16.5 to
+   7.3 ps. The remaining offset at ff_hot is a tail of UP current after the UPB fall. The PMOS gates
+   cross near mid-supply, so the PMOS switch node rises about 47 mV and then drains into CPOUT, while
+   the matching excursion at the pulse end drains into DUMMY. Changes on the NMOS side (attempts 13 and
+   14) moved Q(0) at ff_hot the wrong way, because the NMOS injection changed by more than the on-time.
+   The plan's budgets at the switches are still missed (switch-node excursion 62 to 88 mV on the PMOS
+   side against 50 mV, gate edges 42 to 65 ps against 30 ps, overlap 431 ps at ss_cold against 350 ps).
+
