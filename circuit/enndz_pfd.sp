@@ -134,8 +134,8 @@ Xd_upb upb_pre UPB VDD VSS enndz_pfd_drv wn=16u wp=20u
 * the rises lead a little
 Xn_off dn_q dn_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xn_on dn_q_b dnb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
-Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=9u wp=18u
-Xd_dnb dnb_pre DNB VDD VSS enndz_pfd_drv wn=9u wp=18u
+Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=8u wp=16u
+Xd_dnb dnb_pre DNB VDD VSS enndz_pfd_drv wn=8u wp=16u
 
 * reset sensing, a restoring stage on the output gate of each pair
 Xs_up UPB up_on VDD VSS enndz_pfd_inv wn=1.5u wp=2u
