@@ -28,6 +28,8 @@ XPC8 pswitch VBPC psource VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=
 XPC9 pswitch VBPC psource VDD sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * pmos switch pair
+* 18 um rather than 26 um, because the gate kicks and channel charge that it leaves on pswitch drain into
+* CPOUT after each UP edge and set the offset at ff_hot
 XPOUT CPOUT UPB pswitch VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 XPDUM DUMMY UP pswitch VDD sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 

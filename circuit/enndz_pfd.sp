@@ -82,7 +82,7 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.19e-6} as={wp*0.34e-6}
 .ends
 
 .subckt enndz_pfd_side vdd vss in_a sel_a in_b sel_b hold up_on dn_on stretch clear q q_b_late reset_b
-+ w_pass=1.5u wn_q=2u wp_q=3u
++ w_pass=3u wn_q=3u wp_q=5u
 
 * selector, same structure and load on both sides
 * the select transistor sits above the data transistor, so the idle input cannot kick the used path
@@ -119,19 +119,17 @@ XMtp q_b vss q_b_late vdd sg13_lv_pmos w={w_pass} l=0.13u ng=1 ad={w_pass*0.34e-
 Xselb FB_SEL fb_sel_b VDD VSS enndz_pfd_inv
 
 Xup VDD VSS REF VDD FB VSS HOLD_UP up_on dn_on stretch clear up_q up_q_b reset_up_b enndz_pfd_side
-+ w_pass=3u wn_q=3u wp_q=5u
 Xdn VDD VSS FB fb_sel_b REF FB_SEL HOLD_DN up_on dn_on stretch clear dn_q dn_q_b reset_dn_b enndz_pfd_side
-+ w_pass=3u wn_q=3u wp_q=5u
 
 * up driver, pmos pair
-* both gates switch together so that their gate-source kicks on pswitch cancel, and the falls lead a little
+* the two gates of a pair switch together, because only then do their kicks on the switch node cancel
 Xu_off up_q up_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xu_on up_q_b upb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xd_up up_pre UP VDD VSS enndz_pfd_drv wn=16u wp=20u
 Xd_upb upb_pre UPB VDD VSS enndz_pfd_drv wn=16u wp=20u
 
 * dn driver, nmos pair
-* the rises lead a little
+* same pre-inverters as the up driver, so both paths see the same load up to the last stage
 Xn_off dn_q dn_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xn_on dn_q_b dnb_pre VDD VSS enndz_pfd_inv wn=3u wp=5u
 Xd_dn dn_pre DN VDD VSS enndz_pfd_drv wn=8u wp=16u
