@@ -180,11 +180,15 @@ Restoring sense stages and per-gate drivers
    16          attempt 12 with the PMOS switch pair narrowed from 26 to 18   spo 0.8 / 6.7 / -16.6 ps, ratios   yes
                um, which cuts the edge charge at the UP edges                1.07 to 1.20, gain balance within
                                                                              2.4 %
+   17          NMOS-pair drivers at 8u/16u, which also lets the operating     spo 2.3 / 10.2 / -17.1 ps, ratios  yes
+               point at ss_cold converge in the loop bench                   0.99 to 1.13, gain balance within
+                                                                             2.3 %
    =========== ============================================================= ================================== =========
 
-   Attempt 16 meets offset, deadzone_up, deadzone_dn and gain_balance at tt, ss_cold and ff_hot on the
-   schematic, and at reltol = 1e-5 the same circuit reads ratios of 1.04 to 1.08 and offsets of -16.5 to
-   7.3 ps. The remaining offset at ff_hot is a tail of UP current after the UPB fall. The PMOS gates
+   Attempts 16 and 17 meet offset, deadzone_up, deadzone_dn and gain_balance at tt, ss_cold and ff_hot
+   on the schematic, and at reltol = 1e-5 attempt 16 reads ratios of 1.04 to 1.08 and offsets of -16.5
+   to 7.3 ps. Larger sense stages and reset gates gained less than 10 ps of overlap and broke the
+   operating point at ss_cold, so 350 ps at ss_cold needs a reset loop with fewer stages. The remaining offset at ff_hot is a tail of UP current after the UPB fall. The PMOS gates
    cross near mid-supply, so the PMOS switch node rises about 47 mV and then drains into CPOUT, while
    the matching excursion at the pulse end drains into DUMMY. Changes on the NMOS side (attempts 13 and
    14) moved Q(0) at ff_hot the wrong way, because the NMOS injection changed by more than the on-time.
