@@ -1,4 +1,7 @@
 ENNDZ ota_loop bench: phase margin of the dummy-node buffer with the pump as its load
+* the pump and bias are drawn inside the core, so the load here is their schematic
+.include circuit/enndz_bias.sp
+.include circuit/enndz_cp.sp
 
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
