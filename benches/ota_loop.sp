@@ -18,11 +18,13 @@ xcp vdd 0 up upb dn dnb cpout dummy vbp vbpc vbn vbnc enndz_cp
 vhold cpout 0 0.55
 cwire_dummy dummy 0 30f
 
-* loop broken at the inverting input, dc closed through the inductor
+* loop closed at dc through a zero-volt source
+* A large inductor broke the loop before, but with the OTA near its drive limit the operating point then
+* fell back to a transient start that the inductor never settles. A voltage and a current injection at the
+* same point give the loop gain with the loop closed (Tian's method).
 xota vdd 0 cpout inn dummy ota_bias enndz_ota
-lbreak dummy inn 1e6
-cinject inn inject 1
-vinject inject 0 dc 0 ac 1
+vinject inn dummy dc 0 ac 0
+iinject 0 dummy dc 0 ac 0
 
 .control
 op
@@ -30,8 +32,15 @@ let supply = v(vdd)
 set supply_volts = $&supply
 
 * idle: both sources into dummy, no load on the ota
+alter @vinject[acmag]=1
+alter @iinject[acmag]=0
 ac dec 40 1k 10g
-let loop_gain = -v(dummy)/v(inn)
+set voltage_run = $curplot
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
+ac dec 40 1k 10g
+let input_voltage = {$voltage_run}.v(inn)
+let loop_gain = (1 - input_voltage + i(vinject))/(input_voltage - i(vinject))
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac ugf_idle when gain_db=0 fall=1
@@ -43,8 +52,15 @@ set pm_idle_value = $&pm_idle
 * up on: the ota sources the down current
 alter vup dc=$supply_volts
 alter vupb dc=0
+alter @vinject[acmag]=1
+alter @iinject[acmag]=0
 ac dec 40 1k 10g
-let loop_gain = -v(dummy)/v(inn)
+set voltage_run = $curplot
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
+ac dec 40 1k 10g
+let input_voltage = {$voltage_run}.v(inn)
+let loop_gain = (1 - input_voltage + i(vinject))/(input_voltage - i(vinject))
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac ugf_source when gain_db=0 fall=1
@@ -57,8 +73,15 @@ alter vup dc=0
 alter vupb dc=$supply_volts
 alter vdn dc=$supply_volts
 alter vdnb dc=0
+alter @vinject[acmag]=1
+alter @iinject[acmag]=0
 ac dec 40 1k 10g
-let loop_gain = -v(dummy)/v(inn)
+set voltage_run = $curplot
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
+ac dec 40 1k 10g
+let input_voltage = {$voltage_run}.v(inn)
+let loop_gain = (1 - input_voltage + i(vinject))/(input_voltage - i(vinject))
 let gain_db = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac ugf_sink when gain_db=0 fall=1
