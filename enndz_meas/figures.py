@@ -197,7 +197,10 @@ def _masked_mean(time, signal, mask):
     return float(np.sum(weights * signal) / weights.sum())
 
 
-def recovery_time(time, error, start, limit=3e-3, stay=True):
+RECOVERY_LIMIT = 3e-3
+
+
+def recovery_time(time, error, start, limit=RECOVERY_LIMIT, stay=True):
     """Time from start until the error is back within limit, and with stay, remains there."""
     if not time[0] <= start <= time[-1]:
         raise MeasureError(f"recovery from {start * 1e9:.4g} ns, outside the run")
@@ -245,7 +248,14 @@ def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_C
     error = dummy - cpout
     peak = int(np.argmax(np.abs(error)))
     figures["dummy_peak_mv"] = float(abs(error[peak])) * 1e3
-    figures["dummy_recovery_ns"] = recovery_time(time, error, time[peak], stay=False) * 1e9
+    # a peak in the last long pulses of a run may leave no gap to return in, and then the error at the
+    # end of the run is printed in place of the recovery time
+    back = np.nonzero((time >= time[peak]) & (np.abs(error) <= RECOVERY_LIMIT))[0]
+    figures["dummy_recovered"] = int(len(back) > 0)
+    if len(back):
+        figures["dummy_recovery_ns"] = float(time[back[0]] - time[peak]) * 1e9
+    else:
+        figures["dummy_end_error_mv"] = float(abs(error[-1])) * 1e3
     if len(slips):
         after = min(slips[0] + 1, cycles - 1)
         figures["slip_cycle"] = int(slips[0])

@@ -99,7 +99,7 @@ def test_loop_kpd():
     assert result["kpd_ua"] == pytest.approx(100, rel=2e-3)
 
 
-def frequency_case(offset, bad_cycle=None, start=None):
+def frequency_case(offset, bad_cycle=None, start=None, dummy=None):
     period_fb = s.PERIOD / (1 + offset)
     if start is None:
         start = s.FREQUENCY_START["slow" if offset < 0 else "fast"]
@@ -114,7 +114,8 @@ def frequency_case(offset, bad_cycle=None, start=None):
         value = sign * 50e-6 if k != bad_cycle else -sign * 50e-6
         current += value * ((time >= edge) & (time < edge + 1e-9))
     flat = np.full_like(time, 0.55)
-    return figures.frequency_figures(time, ref, fb, current, flat, flat, cycles=cycles)
+    dummy = flat if dummy is None else dummy(time)
+    return figures.frequency_figures(time, ref, fb, current, dummy, flat, cycles=cycles)
 
 
 @pytest.mark.parametrize("offset", [-0.01, 0.01])
@@ -123,6 +124,23 @@ def test_frequency_counts_correct_cycles(offset):
     assert frequency_case(offset, bad_cycle=7)["correct_cycles"] == 29
     start = frequency_case(offset)["start_phase_ps"]
     assert start == pytest.approx(152.5 if offset < 0 else -150, abs=1)
+
+
+def test_frequency_dummy_recovery_and_a_dummy_that_never_returns():
+    def returning(time):
+        # 80 mV at 100 ns, back inside 3 mV 12 ns later
+        return 0.55 + 0.08 * np.exp(-np.clip(time - 100e-9, 0, None) / 3e-9) * (time >= 100e-9)
+
+    result = frequency_case(-0.01, dummy=returning)
+    assert result["dummy_peak_mv"] == pytest.approx(80, abs=0.5)
+    assert result["dummy_recovered"] == 1
+    assert result["dummy_recovery_ns"] == pytest.approx(3 * np.log(80 / 3), abs=0.05)
+
+    result = frequency_case(-0.01, dummy=lambda time: 0.55 + 0.02 * (time >= 100e-9) - 0.01 * (time >= 300e-9))
+    assert result["dummy_recovered"] == 0
+    assert result["dummy_end_error_mv"] == pytest.approx(10, abs=0.01)
+    assert "dummy_recovery_ns" not in result
+    assert result["correct_cycles"] == 30
 
 
 @pytest.mark.parametrize("offset, start, slip", [(-0.01, -1000e-12, 4), (0.01, 1000e-12, 5)])
