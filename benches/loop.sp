@@ -25,6 +25,9 @@ vssf_meter vssf 0 0
 cvco vctrl 0 0.5p
 vpad pad 0 0
 
+* the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
+* gmin stepping alone converges
+.options noopiter
 .ic v(vctrl)=0.55 v(xdut.xfilter.zero)=0.55
 .tran 50p {stop_time}
 .control

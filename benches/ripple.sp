@@ -33,6 +33,9 @@ vsubstrate sub! 0 0
 vvddio vddio 0 {vddio}
 vpad pad_ext 0 0
 
+* the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
+* gmin stepping alone converges
+.options noopiter
 .ic v(vctrl)=0.55 v(xdut.xfilter.zero)=0.55
 .tran 100p 635n
 .control

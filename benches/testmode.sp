@@ -29,6 +29,9 @@ vsubstrate sub! 0 0
 vpad_meter pad_ext pad_hold 0
 vpad pad_hold 0 0.55
 
+* the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
+* gmin stepping alone converges
+.options noopiter
 .tran 100p {stop_time}
 .control
 run
