@@ -1,3 +1,4 @@
+import math
 import os
 import re
 
@@ -462,63 +463,109 @@ def slot_widths(gate, kind):
     return widths
 
 
-pfd_n = Row("pfd_n", "nmos", "VSS", "up")
-pfd_p = Row("pfd_p", "pmos", "VDD", "down")
-rows_of = {"nmos": pfd_n, "pmos": pfd_p}
+# pfd levels from the pump upwards, each a row pair with its own channel
+# the drivers and sense stages form the first level, a gate the table does not name joins the top level
+LEVELS = [
+    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp", "Xany"],
+    ["Xsel_a", "Xsel_b", "Xclk", "Xclkb", "Xclrb", "Xselb", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch"],
+    ["Xoff", "Xkarm", "Xkarmb", "Xkeep", "Xkeepi", "Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear"],
+]
+AXIS_GAP = 1.0
+DRIVER_GAP = 2.0
 
-shared_columns = []
+
+def level_of(gate):
+    name = gate.split(".")[-1] if gate.startswith("xside.") else gate
+    for index, names in enumerate(LEVELS):
+        if name in names:
+            return index + 1
+    return len(LEVELS)
+
+
+levels = []
+for index in range(len(LEVELS) + 1):
+    levels.append({"nmos": Row("pfd_n%d" % index, "nmos", "VSS", "up"),
+                   "pmos": Row("pfd_p%d" % index, "pmos", "VDD", "down")})
+
+shared_by_level = {}
 for gate, members in groups["shared"].items():
-    widths = {kind: sum(Geometry(d).width for _, d in members if d.kind == kind) for kind in rows_of}
-    shared_columns.append((gate, members, max(widths.values())))
-shared_width = sum(width for _, _, width in shared_columns)
-x = snap(-shared_width / 2)
-for gate, members, width in shared_columns:
-    for kind, row in rows_of.items():
-        offset = x
-        for _, device in members:
-            if device.kind == kind:
-                row.add(device, snap(offset, 0.005))
-                offset += Geometry(device).width
-    x += width
-
-x = snap(shared_width / 2 + 1.0)
+    shared_by_level.setdefault(level_of(gate), []).append((gate, members))
+side_by_level = {}
 for gate in side_gates:
-    width = 0
-    for kind, row in rows_of.items():
-        slots = slot_widths(gate, kind)
-        offset = x
-        for key, slot in slots.items():
-            for side, sign in (("dn", 1), ("up", -1)):
-                for member_key, device in groups[side].get(gate, []):
-                    if member_key == key and device.kind == kind:
-                        own = Geometry(device).width
-                        if sign > 0:
-                            row.add(device, snap(offset, 0.005))
-                        else:
-                            row.add(device, snap(-offset - own, 0.005), flip=True)
-            offset += slot
-        width = max(width, offset - x)
-    x += width
+    side_by_level.setdefault(level_of(gate), []).append(gate)
 
-# per-side gates outside the mirrored columns, the last stage nearest the spines
-for side, sign in (("dn", 1), ("up", -1)):
-    offset = x
-    order = sorted(own_gates[side], key=lambda name: -own_side[name][1])
-    for name in order:
-        members = own_gates[side][name]
+
+def place_shared(rows_of, columns):
+    widths = []
+    for gate, members in columns:
+        widths.append(max(sum(Geometry(d).width for _, d in members if d.kind == kind) for kind in rows_of))
+    x = snap(-sum(widths) / 2)
+    for (gate, members), width in zip(columns, widths):
+        for kind, row in rows_of.items():
+            offset = x
+            for _, device in members:
+                if device.kind == kind:
+                    row.add(device, snap(offset, 0.005))
+                    offset += Geometry(device).width
+        x += width
+    return sum(widths)
+
+
+def place_mirrored(rows_of, gates, x):
+    for gate in gates:
         width = 0
         for kind, row in rows_of.items():
-            column = offset
-            for device in members:
-                if device.kind == kind:
-                    own = Geometry(device).width
-                    if sign > 0:
-                        row.add(device, snap(column, 0.005))
-                    else:
-                        row.add(device, snap(-column - own, 0.005), flip=True)
-                    column += own
-            width = max(width, column - offset)
-        offset += width
+            slots = slot_widths(gate, kind)
+            offset = x
+            for key, slot in slots.items():
+                for side, sign in (("dn", 1), ("up", -1)):
+                    for member_key, device in groups[side].get(gate, []):
+                        if member_key == key and device.kind == kind:
+                            own = Geometry(device).width
+                            if sign > 0:
+                                row.add(device, snap(offset, 0.005))
+                            else:
+                                row.add(device, snap(-offset - own, 0.005), flip=True)
+                    offset += slot
+            width = max(width, offset - x)
+        x += width
+    return x
+
+
+def place_own(rows_of, x):
+    # per-side gates, the last stage nearest the axis and so nearest the switch pairs below
+    for side, sign in (("dn", 1), ("up", -1)):
+        offset = x
+        order = sorted(own_gates[side], key=lambda name: own_side[name][1])
+        for name in order:
+            members = own_gates[side][name]
+            width = 0
+            for kind, row in rows_of.items():
+                column = offset
+                for device in members:
+                    if device.kind == kind:
+                        own = Geometry(device).width
+                        if sign > 0:
+                            row.add(device, snap(column, 0.005))
+                        else:
+                            row.add(device, snap(-column - own, 0.005), flip=True)
+                        column += own
+                width = max(width, column - offset)
+            offset += width
+
+
+for index, rows_of in enumerate(levels):
+    shared_width = place_shared(rows_of, shared_by_level.get(index, []))
+    gap = DRIVER_GAP if index == 0 else AXIS_GAP
+    x = place_mirrored(rows_of, side_by_level.get(index, []), snap(shared_width / 2 + gap))
+    if index == 0:
+        place_own(rows_of, x)
+levels = [rows_of for rows_of in levels if rows_of["nmos"].placements or rows_of["pmos"].placements]
+for rows_of in levels:
+    for row in rows_of.values():
+        if not row.placements:
+            raise ValueError("%s holds no device, so its level cannot be drawn" % row.name)
+
 
 local_order = []
 for device in pfd_devices:
@@ -562,16 +609,19 @@ def pack(units, spans):
     return lines
 
 
+partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
+
+
 def pfd_track_slots(channel, nets):
     # a side's own net shares its line with its mirror image, so the halves pack alike
     head = [[shield("VDD", 3)], [], ["UP"], [], ["UPB"], [], [shield("VDD", 4)]]
     tail = [[shield("VSS", 3)], [], ["DNB"], [], ["DN"], [], [shield("VSS", 4)]]
-    middle = [net for net in nets if net not in ("UP", "UPB", "DNB", "DN")]
+    middle = [net for net in nets if net not in partner]
     spans, lean = terminal_spans(channel)
-    for net in middle:
+    for net in nets:
         low, high = spans[net]
-        if net in spine_x:
-            low, high = min(low, spine_x[net]), max(high, spine_x[net])
+        if net in rise_x:
+            low, high = min(low, rise_x[net]), max(high, rise_x[net])
         if net == "VDD":
             low = vdd_strap[0]
         if net == "VSS":
@@ -583,9 +633,17 @@ def pfd_track_slots(channel, nets):
             local.setdefault(net_key(net), []).append(net)
     mirrored = upward(pack([sorted(local[key]) for key in local_order if key in local], spans), lean)
     shared = upward(pack([[net] for net in middle if net_key(net) is None], spans), lean)
+    up = [net for net in ("UP", "UPB") if net in nets]
+    dn = [net for net in ("DN", "DNB") if net in nets]
+    if not up and not dn:
+        return mirrored + shared
+    if not dn:
+        return head + mirrored + shared
+    if not up:
+        return mirrored + shared + tail
     # the two pairs share their lines when they meet no driver or reset gate of the other side
-    if max(spans[net][1] for net in ("UP", "UPB")) + LINE_GAP < min(spans[net][0] for net in ("DN", "DNB")):
-        return [up + dn for up, dn in zip(head, tail)] + mirrored + shared
+    if max(spans[net][1] for net in up) + LINE_GAP < min(spans[net][0] for net in dn):
+        return [a + b for a, b in zip(head, tail)] + mirrored + shared
     return head + mirrored + shared + tail
 
 
@@ -685,40 +743,62 @@ if missing:
     raise ValueError("devices with no place in the layout: " + ", ".join(missing))
 
 # track order from the bottom of each channel
-# the output pair sits next to its own switch row, where its long runs to the spines have no long neighbour,
-# and each switch-gate pair lies between two supply tracks, so both wires of a pair have the same neighbours
+# each switch-gate pair lies on the lines nearest its drop from the drivers, between two supply tracks,
+# so both wires of a pair have the same neighbours and no stub of the far row crosses them
 # an empty track ("") on each side of a gate wire keeps its coupling, and with it the switch-gate load, low
-channels = [
-    Channel("pfd", pfd_n, pfd_p, None),
-    Channel("p_pump", row2, row1, ["CPOUT", "DUMMY", "xcp.pswitch", "xcp.psource", "xbias.pinput", "VBPC", "VBP",
-                                   "VDD", "", "UPB", "", "UP", "", shield("VDD", 5)]),
+pump_channels = [
+    Channel("p_pump", row2, row1, [shield("VDD", 5), "", "UP", "", "UPB", "", "VDD", "CPOUT", "DUMMY",
+                                   "xcp.pswitch", "xcp.psource", "xbias.pinput", "VBPC", "VBP"]),
     Channel("n_pump", row4, row3, [shield("VSS", 5), "", "DN", "", "DNB", "", "VSS", "VBN", "VBNC", "xcp.nsource",
                                    "xbias.ninput", "xbias.npoutput", "xbias.notaoutput", "VBP", "VBPC", "OTA_BIAS",
                                    "IREF", "xcp.nswitch", "CPOUT", "DUMMY"]),
 ]
-blocks = [channels[2], channels[1], channels[0]]
+level_channels = [Channel("pfd%d" % index, rows_of["nmos"], rows_of["pmos"], None)
+                  for index, rows_of in enumerate(levels)]
+channels = level_channels + pump_channels
+blocks = [pump_channels[1], pump_channels[0]] + level_channels
 
-# spines join a net's tracks in different channels, inner first
-left_spines = ["CPOUT", "VBP", shield("VDD", 1), "", "UPB", "", "UP", "", shield("VDD", 2)]
-right_spines = ["DUMMY", "VBPC", shield("VSS", 1), "", "DNB", "", "DN", "", shield("VSS", 2)]
+# pump nets join their channels on Metal2 spines outside the rows, inner first
+left_spines = ["CPOUT", "VBP"]
+right_spines = ["DUMMY", "VBPC"]
 matched = ["UP", "UPB", "DN", "DNB"]
-equal_length = [matched, ["CPOUT", "DUMMY"]]
+equal_length = [["UP", "UPB"], ["DN", "DNB"], ["CPOUT", "DUMMY"]]
 channel_nets = {}
 for channel in channels:
     for net in channel.nets():
         channel_nets.setdefault(net, []).append(channel)
+rises = []
 for net, found in channel_nets.items():
-    if len(found) > 1 and net not in ("VDD", "VSS") and net not in left_spines + right_spines:
+    if len(found) < 2 or net in ("VDD", "VSS") or net in left_spines + right_spines:
+        continue
+    if any(channel in level_channels for channel in found):
+        rises.append(net)
+    else:
         left_spines.append(net)
-left_spines = [net for net in left_spines if len(channel_nets.get(net, [])) > 1 or shield_supply(net) or not net]
-right_spines = [net for net in right_spines if len(channel_nets.get(net, [])) > 1 or shield_supply(net) or not net]
-spines = [net for net in left_spines + right_spines if net]
+left_spines = [net for net in left_spines if len(channel_nets.get(net, [])) > 1]
+right_spines = [net for net in right_spines if len(channel_nets.get(net, [])) > 1]
+spines = left_spines + right_spines
+# gate wires are placed first, so the other rises keep clear of them
+rises.sort(key=lambda net: net not in matched)
+
+
+def terminal_xs(channel, net):
+    return [x for row in (channel.lower, channel.upper) for other, x, _ in row.points() if other == net]
+
+
+# a rise joins a pfd net's tracks in different channels on Metal5, straight over rows and channels,
+# and starts where the nets' terminal spans meet
+rise_x = {}
+for net in rises:
+    lows = [min(terminal_xs(channel, net)) for channel in channel_nets[net]]
+    highs = [max(terminal_xs(channel, net)) for channel in channel_nets[net]]
+    rise_x[net] = snap((max(lows) + min(highs)) / 2, 0.05)
 
 
 # vertical floorplan
 
 drawing = Drawing()
-all_rows = [pfd_n, pfd_p, row1, row2, row3, row4]
+all_rows = [row for rows_of in levels for row in rows_of.values()] + [row1, row2, row3, row4]
 half_width = snap(max(max(abs(value) for value in row.extent()) for row in all_rows) + 0.005)
 spine_x = {}
 for index, net in enumerate(left_spines):
@@ -731,35 +811,108 @@ strap_outer = strap_inner + STRAP
 vdd_strap = (-strap_outer, -strap_inner)
 vss_strap = (strap_inner, strap_outer)
 
-rails = []
-wells = []
-y = 0.0
-for channel in blocks:
-    lower, upper = channel.lower, channel.upper
-    rails.append((lower.supply, y, y + RAIL, lower.kind))
-    lower.base = snap(y + RAIL + BACK_GAP)
-    nets = channel.nets()
-    if channel.order is None:
-        slots = pfd_track_slots(channel, nets)
-    else:
-        slots = [[net] for net in order_nets(nets, channel.order)]
-    bottom = snap(lower.base + lower.height() + 0.9 + CHANNEL_MARGIN)
-    for index, slot in enumerate(slots):
-        for net in slot:
-            if net:
-                channel.tracks[net] = snap(bottom + index * TRACK_PITCH)
-    top = bottom + (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
-    upper.base = snap(top + 0.9 + upper.height())
-    rail_bottom = upper.base + BACK_GAP
-    rails.append((upper.supply, rail_bottom, rail_bottom + RAIL, upper.kind))
-    if lower.kind == "pmos" and upper.kind == "pmos":
-        wells.append((y - 0.3, rail_bottom + RAIL + 0.3))
-    elif upper.kind == "pmos":
-        wells.append((upper.base - upper.height() - 0.31, rail_bottom + RAIL + 0.3))
-    elif lower.kind == "pmos":
-        wells.append((y - 0.3, lower.base + lower.height() + 0.31))
-    y = rail_bottom + RAIL + BLOCK_GAP
-height = y - BLOCK_GAP
+
+def floorplan():
+    rails = []
+    wells = []
+    y = 0.0
+    for channel in blocks:
+        lower, upper = channel.lower, channel.upper
+        rails.append((lower.supply, y, y + RAIL, lower.kind))
+        lower.base = snap(y + RAIL + BACK_GAP)
+        nets = channel.nets()
+        if channel.order is None:
+            slots = pfd_track_slots(channel, nets)
+        else:
+            slots = [[net] for net in order_nets(nets, channel.order)]
+        bottom = snap(lower.base + lower.height() + 0.9 + CHANNEL_MARGIN)
+        channel.tracks = {}
+        for index, slot in enumerate(slots):
+            for net in slot:
+                if net:
+                    channel.tracks[net] = snap(bottom + index * TRACK_PITCH)
+        top = bottom + (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
+        upper.base = snap(top + 0.9 + upper.height())
+        rail_bottom = upper.base + BACK_GAP
+        rails.append((upper.supply, rail_bottom, rail_bottom + RAIL, upper.kind))
+        if lower.kind == "pmos" and upper.kind == "pmos":
+            wells.append((y - 0.3, rail_bottom + RAIL + 0.3))
+        elif upper.kind == "pmos":
+            wells.append((upper.base - upper.height() - 0.31, rail_bottom + RAIL + 0.3))
+        elif lower.kind == "pmos":
+            wells.append((y - 0.3, lower.base + lower.height() + 0.31))
+        y = rail_bottom + RAIL + BLOCK_GAP
+    return rails, wells, y - BLOCK_GAP
+
+
+RISE_SPACE = 0.5
+GATE_RISE_SPACE = 1.5
+
+
+def rise_span(net):
+    tracks = [channel.tracks[net] for channel in channel_nets[net]]
+    return min(tracks) - 0.5, max(tracks) + 0.5
+
+
+def rise_clear(net, x, placed_rises):
+    # the tap's Metal4 pad keeps clear of the far row's stubs, and the rise of other rises
+    for channel in channel_nets[net]:
+        track = channel.tracks[net]
+        for other, stub_x, stub_y in channel.upper.points():
+            # a rise on its own net's stub shares the stub's via, a rise beside it would make a notch
+            if abs(stub_x - x) >= 0.5 or other == net and abs(stub_x - x) < 0.001:
+                continue
+            if channel.tracks[other] - 0.15 < track + 0.53 and stub_y + 0.15 > track - 0.53:
+                return False
+    low, high = rise_span(net)
+    for other in placed_rises:
+        other_low, other_high = rise_span(other)
+        if other_low > high or other_high < low:
+            continue
+        space = RISE_SPACE
+        if (net in matched or other in matched) and partner.get(net) != other:
+            space = GATE_RISE_SPACE
+        if abs(rise_x[other] - x) < space:
+            return False
+    return True
+
+
+def place_rises():
+    # the nearest free place to each rise's start, inside its tracks if there is one
+    moved = False
+    placed_rises = []
+    for net in rises:
+        start = rise_x[net]
+        inside = [min(max(extent) for extent in track_spans(net)), max(min(extent) for extent in track_spans(net))]
+        candidates = [snap(start + step * 0.05, 0.05) for step in range(-600, 601)]
+        candidates += [x for channel in channel_nets[net] for other, x, _ in channel.upper.points() if other == net]
+        candidates.sort(key=lambda x: (not (min(inside) - 0.01 <= x <= max(inside) + 0.01), abs(x - start)))
+        for x in candidates:
+            if rise_clear(net, x, placed_rises):
+                break
+        else:
+            raise ValueError("%s: no free place for its rise" % net)
+        if abs(x - rise_x[net]) > 1e-6:
+            moved = True
+            rise_x[net] = x
+        placed_rises.append(net)
+    return moved
+
+
+def track_spans(net):
+    result = []
+    for channel in channel_nets[net]:
+        xs = terminal_xs(channel, net)
+        result.append((min(xs), max(xs)))
+    return result
+
+
+for attempt in range(6):
+    rails, wells, height = floorplan()
+    if not place_rises():
+        break
+else:
+    raise ValueError("the rises did not settle")
 
 
 # devices and their connections
@@ -784,8 +937,9 @@ for channel in channels:
         if shield_supply(net):
             continue
         left, right = min(xs[net]), max(xs[net])
-        if net in spine_x:
-            left, right = min(left, spine_x[net]), max(right, spine_x[net])
+        for joint in (spine_x, rise_x):
+            if net in joint:
+                left, right = min(left, joint[net]), max(right, joint[net])
         if net == "VDD":
             left = vdd_strap[0]
         if net == "VSS":
@@ -795,24 +949,21 @@ for channel in channels:
         extents[channel.name, net] = [left, right]
 
 spans = {}
-for net in spines:
-    if not shield_supply(net):
-        tracks = [channel.tracks[net] for channel in channel_nets[net]]
-        spans[net] = [min(tracks), max(tracks)]
-matched_span = [min(spans[net][0] for net in matched if net in spans), max(spans[net][1] for net in matched if net in spans)]
-for net in spines:
-    if net in matched or shield_supply(net):
-        spans[net] = matched_span
+for net in spines + rises:
+    tracks = [channel.tracks[net] for channel in channel_nets[net]]
+    spans[net] = [min(tracks), max(tracks)]
 
-# equal runs from driver to pair, the shorter ones run on past the pair on the pump channel
+
+# equal runs from driver to pair, the shorter one of a pair runs on past its switch on the pump channel
 # in the pfd channel only the drivers count, because a gate net also feeds the reset there
 def run_length(net):
+    joint = rise_x.get(net, spine_x.get(net))
     length = spans[net][1] - spans[net][0]
     for channel in channel_nets[net]:
-        drivers = channel is channels[0]
+        drivers = channel in level_channels
         taps = [(x, abs(channel.tracks[net] - y)) for row in (channel.lower, channel.upper)
                 for other, x, y in row.points(gates=not drivers) if other == net]
-        length += sum(stub for _, stub in taps) + max(abs(x - spine_x[net]) for x, _ in taps)
+        length += sum(stub for _, stub in taps) + max(abs(x - joint) for x, _ in taps)
     return length
 
 
@@ -821,9 +972,11 @@ for group in equal_length:
     lengths = {net: run_length(net) for net in group}
     longest = max(lengths.values())
     for net in group:
-        extent = extents[channel_nets[net][-1].name, net]
-        end = 1 if spine_x[net] < 0 else 0
-        extent[end] += (longest - lengths[net]) * (1 if end else -1)
+        channel = channel_nets[net][-1]
+        joint = rise_x.get(net, spine_x.get(net))
+        extent = extents[channel.name, net]
+        end = 1 if joint <= sum(terminal_xs(channel, net)) / len(terminal_xs(channel, net)) else 0
+        extent[end] = snap(extent[end] + (longest - lengths[net]) * (1 if end else -1), 0.005)
         if abs(extent[end]) > half_width:
             raise ValueError("%s: no room to lengthen its track by %.2f um" % (net, longest - lengths[net]))
         runs[net] = (lengths[net], longest)
@@ -843,10 +996,7 @@ for channel in channels:
             right = vss_strap[1]
         extents[channel.name, net] = [left, right]
 
-# each gate wire lies beside its partner and a supply only, within two lines or spines
-partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
-
-
+# each gate wire lies beside its partner and a supply only, within two lines or rises
 def beside(net, other):
     if other != partner[net] and other not in ("VDD", "VSS") and not shield_supply(other):
         raise ValueError("%s runs beside %s" % (net, other))
@@ -861,29 +1011,38 @@ for channel in channels:
             low, high = extents[channel.name, other]
             if other != net and abs(track - channel.tracks[net]) < 2.5 * TRACK_PITCH and low < right and high > left:
                 beside(net, other)
-for line in ([net for net in left_spines if net], [net for net in right_spines if net]):
-    for index, net in enumerate(line):
-        if net in partner:
-            for other in line[max(index - 1, 0):index] + line[index + 1:index + 2]:
-                beside(net, other)
+for net in partner:
+    if net not in rise_x:
+        continue
+    low, high = rise_span(net)
+    for other in rises:
+        other_low, other_high = rise_span(other)
+        if other != net and abs(rise_x[other] - rise_x[net]) < GATE_RISE_SPACE and other_low < high and other_high > low:
+            beside(net, other)
 
 for channel in channels:
     for net, track in channel.tracks.items():
         left, right = extents[channel.name, net]
+        # track ends on the 5 nm grid, which a gate contact of an odd channel length is not
+        left, right = math.floor(round(left / 0.005, 3)) * 0.005, math.ceil(round(right / 0.005, 3)) * 0.005
         drawing.rect(METAL3, left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
 
 for net in spines:
     low, high = spans[net]
     x = spine_x[net]
     drawing.rect(METAL2, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
-    supply = shield_supply(net)
-    for channel in channels:
-        for other, track in channel.tracks.items():
-            left, right = extents[channel.name, other]
-            if supply and supply in (other, shield_supply(other)) and left <= x <= right and low <= track <= high:
-                drawing.via(VIA2, x, track)
-            elif other == net:
-                drawing.via(VIA2, x, track)
+    for channel in channel_nets[net]:
+        drawing.via(VIA2, x, channel.tracks[net])
+
+for net in rises:
+    low, high = spans[net]
+    x = rise_x[net]
+    drawing.rect(METAL5, x - WIRE / 2, low - 0.15, x + WIRE / 2, high + 0.15)
+    for channel in channel_nets[net]:
+        track = channel.tracks[net]
+        drawing.via(VIA3, x, track)
+        drawing.pad(METAL4, x, track, WIRE / 2, 0.31)
+        drawing.via(VIA4, x, track)
 
 
 # supplies, wells and ties
