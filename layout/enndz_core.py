@@ -244,11 +244,16 @@ class Row:
     def extent(self):
         return (min(p.x for p in self.placements), max(p.x + p.geometry.width for p in self.placements))
 
+    def lift(self, placement):
+        # a short device in a pfd row sits against the channel, so its stubs stay short
+        return self.height() - placement.geometry.height if self.name.startswith("pfd") else 0.0
+
     def trans(self, placement):
         x, width = placement.x, placement.geometry.width
+        base = snap((self.base or 0.0) + self.sign * self.lift(placement), 0.005)
         if placement.flip:
-            return pya.DCplxTrans(1, 180, self.sign > 0, x + width, self.base)
-        return pya.DCplxTrans(1, 0, self.sign < 0, x, self.base)
+            return pya.DCplxTrans(1, 180, self.sign > 0, x + width, base)
+        return pya.DCplxTrans(1, 0, self.sign < 0, x, base)
 
     def points(self, gates=True):
         # channel connections as (net, x, y)
@@ -336,7 +341,8 @@ def draw_row(drawing, row):
         terminals = list(geometry.points)
         for x, net, y in geometry.stripes:
             if net == row.supply:
-                drawing.box(METAL1, pya.DBox(x - 0.08, -BACK_GAP - 0.3, x + 0.08, 0.05).transformed(trans))
+                back = -row.lift(placement) - BACK_GAP - 0.3
+                drawing.box(METAL1, pya.DBox(x - 0.08, back, x + 0.08, 0.05).transformed(trans))
             else:
                 terminals.append((net, x, y))
         for net, x, y in terminals:
@@ -464,22 +470,33 @@ def slot_widths(gate, kind):
 
 
 # pfd levels from the pump upwards, each a row pair with its own channel
-# the drivers and sense stages form the first level, a gate the table does not name joins the top level
+# the drivers and sense stages form the first level; each later level lists its shared gates from left to
+# right and its side gates from the axis outwards, and a gate the table does not name joins the top level
 LEVELS = [
-    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp", "Xany"],
-    ["Xsel_a", "Xsel_b", "Xclk", "Xclkb", "Xclrb", "Xselb", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch"],
-    ["Xoff", "Xkarm", "Xkarmb", "Xkeep", "Xkeepi", "Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear"],
+    ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch",
+     "Xrst", "Xq", "Xqi", "XMtn", "XMtp", "Xarm", "Xarmi"],
+    ["Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear",
+     "Xclrb", "Xoff", "Xkeep", "Xkeepi", "Xkarm", "Xkarmb"],
+    ["Xselb", "Xclk", "Xclkb", "Xsel_a", "Xsel_b"],
 ]
 AXIS_GAP = 1.0
 DRIVER_GAP = 2.0
 
 
+def bare(gate):
+    return gate.split(".")[-1] if gate.startswith("xside.") else gate
+
+
 def level_of(gate):
-    name = gate.split(".")[-1] if gate.startswith("xside.") else gate
     for index, names in enumerate(LEVELS):
-        if name in names:
+        if bare(gate) in names:
             return index + 1
     return len(LEVELS)
+
+
+def table_order(gate):
+    names = LEVELS[level_of(gate) - 1]
+    return names.index(bare(gate)) if bare(gate) in names else len(names)
 
 
 levels = []
@@ -488,10 +505,10 @@ for index in range(len(LEVELS) + 1):
                    "pmos": Row("pfd_p%d" % index, "pmos", "VDD", "down")})
 
 shared_by_level = {}
-for gate, members in groups["shared"].items():
+for gate, members in sorted(groups["shared"].items(), key=lambda item: table_order(item[0])):
     shared_by_level.setdefault(level_of(gate), []).append((gate, members))
 side_by_level = {}
-for gate in side_gates:
+for gate in sorted(side_gates, key=table_order):
     side_by_level.setdefault(level_of(gate), []).append(gate)
 
 
@@ -845,7 +862,7 @@ def floorplan():
     return rails, wells, y - BLOCK_GAP
 
 
-RISE_SPACE = 0.5
+RISE_SPACE = 1.0
 GATE_RISE_SPACE = 1.5
 
 
