@@ -473,11 +473,11 @@ def slot_widths(gate, kind):
 # the drivers and sense stages form the first level; each later level lists its shared gates from left to
 # right and its side gates from the axis outwards, and a gate the table does not name joins the top level
 LEVELS = [
-    ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch",
-     "Xrst", "Xq", "Xqi", "XMtn", "XMtp", "Xarm", "Xarmi"],
+    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp"],
     ["Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear",
      "Xclrb", "Xoff", "Xkeep", "Xkeepi", "Xkarm", "Xkarmb"],
-    ["Xselb", "Xclk", "Xclkb", "Xsel_a", "Xsel_b"],
+    ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch", "Xselb",
+     "Xclk", "Xclkb", "Xsel_a", "Xsel_b"],
 ]
 AXIS_GAP = 1.0
 DRIVER_GAP = 2.0
