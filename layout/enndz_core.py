@@ -380,6 +380,7 @@ for device in devices:
         raise ValueError("%s: bulk on %s" % (device.path, device.nets[3]))
 
 pfd_devices = [device for device in devices if device.path.startswith("xpfd.")]
+pfd_nets = {net for device in pfd_devices for net in device.nets}
 placed = set()
 
 
@@ -405,10 +406,20 @@ def gate_key(path):
     return ".".join([side_free(parts[0])] + parts[1:2]), ".".join(parts[2:])
 
 
+SIDE_TOKEN = re.compile(r"(?<![a-z])(up|dn)(?=b?(_|$))", re.I)
+
+
+def mirror_name(net):
+    return SIDE_TOKEN.sub(lambda match: "dn" if match.group(1).lower() == "up" else "up", net)
+
+
 def net_key(net):
+    # a net of one side and its counterpart, whether inside the side instances or named up_ and dn_ beside them
     parts = net.split(".")
     if len(parts) >= 3 and parts[0] == "xpfd" and side_of(net) != "shared":
         return ".".join([side_free(parts[1])] + parts[2:])
+    if len(parts) == 2 and parts[0] == "xpfd" and mirror_name(net) != net and mirror_name(net) in pfd_nets:
+        return SIDE_TOKEN.sub("side", net)
     return None
 
 
@@ -612,13 +623,16 @@ def upward(lines, lean):
     return sorted(lines, key=lambda line: sum(lean[net] for net in line) / len(line))
 
 
+def separate(a, b):
+    return a[1] + LINE_GAP < b[0] or b[1] + LINE_GAP < a[0]
+
+
 def pack(units, spans):
     # left-edge packing, a unit joins the first line where its tracks keep clear of the others
     lines = []
     for unit in sorted(units, key=lambda unit: min(spans[net][0] for net in unit)):
         for line in lines:
-            if all(spans[a][1] + LINE_GAP < spans[b][0] or spans[b][1] + LINE_GAP < spans[a][0]
-                   for a in unit for b in line):
+            if all(separate(spans[a], spans[b]) for a in unit for b in line):
                 line.extend(unit)
                 break
         else:
@@ -648,7 +662,14 @@ def pfd_track_slots(channel, nets):
     for net in middle:
         if net_key(net) is not None:
             local.setdefault(net_key(net), []).append(net)
-    mirrored = upward(pack([sorted(local[key]) for key in local_order if key in local], spans), lean)
+    units = []
+    for key in local_order:
+        members = sorted(local.get(key, []))
+        if len(members) == 2 and not separate(spans[members[0]], spans[members[1]]):
+            units += [[net] for net in members]
+        elif members:
+            units.append(members)
+    mirrored = upward(pack(units, spans), lean)
     shared = upward(pack([[net] for net in middle if net_key(net) is None], spans), lean)
     up = [net for net in ("UP", "UPB") if net in nets]
     dn = [net for net in ("DN", "DNB") if net in nets]
@@ -799,6 +820,13 @@ spines = left_spines + right_spines
 rises.sort(key=lambda net: net not in matched)
 
 
+mirror_of = {}
+for net in rises:
+    for other in rises:
+        if other != net and net_key(net) is not None and net_key(net) == net_key(other):
+            mirror_of[net] = other
+
+
 def terminal_xs(channel, net):
     return [x for row in (channel.lower, channel.upper) for other, x, _ in row.points() if other == net]
 
@@ -842,14 +870,16 @@ def floorplan():
             slots = pfd_track_slots(channel, nets)
         else:
             slots = [[net] for net in order_nets(nets, channel.order)]
-        bottom = snap(lower.base + lower.height() + 0.9 + CHANNEL_MARGIN)
+        # a pfd channel starts just past the gate contacts, as its rows carry no pads of their own on Metal3
+        lower_clear, upper_clear = (0.75, 1.0) if channel.order is None else (0.9 + CHANNEL_MARGIN,) * 2
+        bottom = snap(lower.base + lower.height() + lower_clear)
         channel.tracks = {}
         for index, slot in enumerate(slots):
             for net in slot:
                 if net:
                     channel.tracks[net] = snap(bottom + index * TRACK_PITCH)
-        top = bottom + (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
-        upper.base = snap(top + 0.9 + upper.height())
+        top = bottom + (len(slots) - 1) * TRACK_PITCH
+        upper.base = snap(top + upper_clear + upper.height())
         rail_bottom = upper.base + BACK_GAP
         rails.append((upper.supply, rail_bottom, rail_bottom + RAIL, upper.kind))
         if lower.kind == "pmos" and upper.kind == "pmos":
@@ -900,10 +930,16 @@ def place_rises():
     placed_rises = []
     for net in rises:
         start = rise_x[net]
+        counterpart = mirror_of.get(net)
+        if counterpart in placed_rises:
+            # the second rise of a mirrored pair takes the mirror image of the first where it is free
+            start = -rise_x[counterpart]
         inside = [min(max(extent) for extent in track_spans(net)), max(min(extent) for extent in track_spans(net))]
         candidates = [snap(start + step * 0.05, 0.05) for step in range(-600, 601)]
         candidates += [x for channel in channel_nets[net] for other, x, _ in channel.upper.points() if other == net]
         candidates.sort(key=lambda x: (not (min(inside) - 0.01 <= x <= max(inside) + 0.01), abs(x - start)))
+        # a rise that is still clear stays, so the packing and the rises settle
+        candidates = [start, rise_x[net]] + candidates
         for x in candidates:
             if rise_clear(net, x, placed_rises):
                 break
@@ -924,7 +960,7 @@ def track_spans(net):
     return result
 
 
-for attempt in range(6):
+for attempt in range(12):
     rails, wells, height = floorplan()
     if not place_rises():
         break
