@@ -641,6 +641,30 @@ def pack(units, spans):
 
 
 partner = {"UP": "UPB", "UPB": "UP", "DN": "DNB", "DNB": "DN"}
+POST_OFFSET = 0.6
+
+
+def supply_row(channel, net):
+    supply = shield_supply(net) or net
+    return channel.lower if channel.lower.supply == supply else channel.upper
+
+
+def post_x(row, side):
+    left, right = row.extent()
+    return snap(left - POST_OFFSET, 0.005) if side < 0 else snap(right + POST_OFFSET, 0.005)
+
+
+def supply_segments(channel, net, xs):
+    # a supply in a pfd channel reaches the rail of its own row just past the row's end on each side it serves,
+    # so no tie-off runs across the level
+    row = supply_row(channel, net)
+    segments = []
+    for side in (-1, 1):
+        served = [x for x in xs if x * side >= 0]
+        if served:
+            post = post_x(row, side)
+            segments.append((min(served + [post]), max(served + [post]), post))
+    return segments
 
 
 def pfd_track_slots(channel, nets):
@@ -653,10 +677,10 @@ def pfd_track_slots(channel, nets):
         low, high = spans[net]
         if net in rise_x:
             low, high = min(low, rise_x[net]), max(high, rise_x[net])
-        if net == "VDD":
-            low = vdd_strap[0]
-        if net == "VSS":
-            high = vss_strap[1]
+        if net in ("VDD", "VSS"):
+            xs = [x for row in (channel.lower, channel.upper) for other, x, _ in row.points() if other == net]
+            segments = supply_segments(channel, net, xs)
+            low, high = min(segment[0] for segment in segments), max(segment[1] for segment in segments)
         spans[net] = (low, high)
     local = {}
     for net in middle:
@@ -911,6 +935,8 @@ def rise_clear(net, x, placed_rises):
                 continue
             if channel.tracks[other] - 0.15 < track + 0.53 and stub_y + 0.15 > track - 0.53:
                 return False
+        if channel in level_channels and any(abs(x - post_x(channel.upper, side)) < 0.5 for side in (-1, 1)):
+            return False
     low, high = rise_span(net)
     for other in placed_rises:
         other_low, other_high = rise_span(other)
@@ -974,6 +1000,7 @@ for row in all_rows:
     draw_row(drawing, row)
 
 extents = {}
+segments = {}
 for channel in channels:
     xs = {}
     for row in (channel.lower, channel.upper):
@@ -993,9 +1020,13 @@ for channel in channels:
         for joint in (spine_x, rise_x):
             if net in joint:
                 left, right = min(left, joint[net]), max(right, joint[net])
-        if net == "VDD":
+        if net in ("VDD", "VSS") and channel in level_channels:
+            segments[channel.name, net] = supply_segments(channel, net, xs[net])
+            left = min(segment[0] for segment in segments[channel.name, net])
+            right = max(segment[1] for segment in segments[channel.name, net])
+        elif net == "VDD":
             left = vdd_strap[0]
-        if net == "VSS":
+        elif net == "VSS":
             right = vss_strap[1]
         if right - left < 0.3:
             left, right = (left + right) / 2 - 0.15, (left + right) / 2 + 0.15
@@ -1043,7 +1074,11 @@ for channel in channels:
         pair = ("UP", "UPB") if supply == "VDD" else ("DN", "DNB")
         covered = [extents[channel.name, other] for other in pair if (channel.name, other) in extents]
         left, right = min(extent[0] for extent in covered), max(extent[1] for extent in covered)
-        if supply == "VDD":
+        if channel in level_channels:
+            post = post_x(supply_row(channel, net), -1 if supply == "VDD" else 1)
+            left, right = min(left, post), max(right, post)
+            segments[channel.name, net] = [(left, right, post)]
+        elif supply == "VDD":
             left = vdd_strap[0]
         else:
             right = vss_strap[1]
@@ -1075,10 +1110,31 @@ for net in partner:
 
 for channel in channels:
     for net, track in channel.tracks.items():
-        left, right = extents[channel.name, net]
-        # track ends on the 5 nm grid, which a gate contact of an odd channel length is not
-        left, right = math.floor(round(left / 0.005, 3)) * 0.005, math.ceil(round(right / 0.005, 3)) * 0.005
-        drawing.rect(METAL3, left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+        for left, right, _ in segments.get((channel.name, net), [extents[channel.name, net] + [None]]):
+            # track ends on the 5 nm grid, which a gate contact of an odd channel length is not
+            left, right = math.floor(round(left / 0.005, 3)) * 0.005, math.ceil(round(right / 0.005, 3)) * 0.005
+            drawing.rect(METAL3, left - 0.15, track - WIRE / 2, right + 0.15, track + WIRE / 2)
+
+# supply posts, Metal2 down to the nmos rail or Metal4 up to the pmos rail
+for (name, net), parts in segments.items():
+    channel = next(channel for channel in channels if channel.name == name)
+    row = supply_row(channel, net)
+    track = channel.tracks[net]
+    for _, _, x in parts:
+        if row is channel.lower:
+            rail = row.base - BACK_GAP - RAIL / 2
+            drawing.rect(METAL2, x - WIRE / 2, rail - 0.31, x + WIRE / 2, track + 0.15)
+            drawing.via(VIA1, x, rail)
+            drawing.via(VIA2, x, track)
+        else:
+            rail = row.base + BACK_GAP + RAIL / 2
+            drawing.rect(METAL4, x - WIRE / 2, track - 0.15, x + WIRE / 2, rail + 0.31)
+            drawing.via(VIA3, x, track)
+            drawing.via(VIA1, x, rail)
+            drawing.pad(METAL2, x, rail, WIRE / 2, 0.31)
+            drawing.via(VIA2, x, rail)
+            drawing.pad(METAL3, x, rail, WIRE / 2, 0.31)
+            drawing.via(VIA3, x, rail)
 
 for net in spines:
     low, high = spans[net]
