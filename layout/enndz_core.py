@@ -486,9 +486,9 @@ def slot_widths(gate, kind):
 LEVELS = [
     ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp"],
     ["Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear",
-     "Xclrb", "Xoff", "Xkeep", "Xkeepi", "Xkarm", "Xkarmb"],
+     "Xclrb", "Xoff", "Xkeep", "Xkeepi", "Xclk", "Xclkb", "Xkarm", "Xkarmb"],
     ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch", "Xselb",
-     "Xclk", "Xclkb", "Xsel_a", "Xsel_b"],
+     "Xsel_a", "Xsel_b"],
 ]
 AXIS_GAP = 1.0
 DRIVER_GAP = 2.0
@@ -554,7 +554,7 @@ def place_mirrored(rows_of, gates, x):
                                 row.add(device, snap(offset, 0.005))
                             else:
                                 row.add(device, snap(-offset - own, 0.005), flip=True)
-                    offset += slot
+                offset += slot
             width = max(width, offset - x)
         x += width
     return x
