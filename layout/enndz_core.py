@@ -484,9 +484,9 @@ def slot_widths(gate, kind):
 # the drivers and sense stages form the first level; each later level lists its shared gates from left to
 # right and its side gates from the axis outwards, and a gate the table does not name joins the top level
 LEVELS = [
-    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp"],
+    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp", "Xoff"],
     ["Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear",
-     "Xclrb", "Xoff", "Xkeep", "Xkeepi", "Xclk", "Xclkb", "Xkarm", "Xkarmb"],
+     "Xclrb", "Xkeep", "Xkeepi", "Xclk", "Xclkb", "Xkarm", "Xkarmb"],
     ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch", "Xselb",
      "Xsel_a", "Xsel_b"],
 ]
