@@ -484,7 +484,7 @@ def slot_widths(gate, kind):
 # the drivers and sense stages form the first level; each later level lists its shared gates from left to
 # right and its side gates from the axis outwards, and a gate the table does not name joins the top level
 LEVELS = [
-    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "XMtn", "XMtp", "Xoff"],
+    ["Xrst", "Xarm", "Xarmi", "Xq", "Xqi", "Xoff", "XMtn", "XMtp"],
     ["Xc1", "Xc2", "Xc3", "Xc4", "Xc5", "Xclear",
      "Xclrb", "Xkeep", "Xkeepi", "Xclk", "Xclkb", "Xkarm", "Xkarmb"],
     ["Xany", "Xw1", "Xw2", "Xw3", "Xw4", "Xw5", "Xstretch", "Xselb",
@@ -855,13 +855,23 @@ def terminal_xs(channel, net):
     return [x for row in (channel.lower, channel.upper) for other, x, _ in row.points() if other == net]
 
 
-# a rise joins a pfd net's tracks in different channels on Metal5, straight over rows and channels,
-# and starts where the nets' terminal spans meet
+# a rise joins a pfd net's tracks in different channels on Metal5, straight over rows and channels;
+# it starts where the extra track it needs lies in the emptier channels, weighed by their net counts,
+# except that a gate wire's drop starts halfway between its driver and its switch
 rise_x = {}
 for net in rises:
-    lows = [min(terminal_xs(channel, net)) for channel in channel_nets[net]]
-    highs = [max(terminal_xs(channel, net)) for channel in channel_nets[net]]
-    rise_x[net] = snap((max(lows) + min(highs)) / 2, 0.05)
+    found = [(min(terminal_xs(channel, net)), max(terminal_xs(channel, net)), len(channel.nets()))
+             for channel in channel_nets[net]]
+    middle = (max(low for low, _, _ in found) + min(high for _, high, _ in found)) / 2
+    if net in matched:
+        rise_x[net] = snap(middle, 0.05)
+        continue
+
+    def extra(x):
+        return sum(weight * max(low - x, x - high, 0) for low, high, weight in found)
+
+    ends = sorted({value for low, high, _ in found for value in (low, high)} | {middle})
+    rise_x[net] = snap(min(ends, key=lambda x: (round(extra(x), 3), abs(x - middle))), 0.05)
 
 
 # vertical floorplan
