@@ -805,12 +805,12 @@ if missing:
     raise ValueError("devices with no place in the layout: " + ", ".join(missing))
 
 # track order from the bottom of each channel
-# each switch-gate pair lies on the lines nearest its drop from the drivers, between two supply tracks,
-# so both wires of a pair have the same neighbours and no stub of the far row crosses them
+# the output pair sits next to its own switch row, and each switch-gate pair lies between two supply tracks,
+# so both wires of a pair have the same neighbours
 # an empty track ("") on each side of a gate wire keeps its coupling, and with it the switch-gate load, low
 pump_channels = [
-    Channel("p_pump", row2, row1, [shield("VDD", 5), "", "UP", "", "UPB", "", "VDD", "CPOUT", "DUMMY",
-                                   "xcp.pswitch", "xcp.psource", "xbias.pinput", "VBPC", "VBP"]),
+    Channel("p_pump", row2, row1, ["CPOUT", "DUMMY", "xcp.pswitch", "xcp.psource", "xbias.pinput", "VBPC", "VBP",
+                                   "VDD", "", "UPB", "", "UP", "", shield("VDD", 5)]),
     Channel("n_pump", row4, row3, [shield("VSS", 5), "", "DN", "", "DNB", "", "VSS", "VBN", "VBNC", "xcp.nsource",
                                    "xbias.ninput", "xbias.npoutput", "xbias.notaoutput", "VBP", "VBPC", "OTA_BIAS",
                                    "IREF", "xcp.nswitch", "CPOUT", "DUMMY"]),
