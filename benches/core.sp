@@ -25,6 +25,9 @@ cwire_ota_bias ota_bias 0 20f
 vcp_meter cpout cpout_hold 0
 vhold cpout_hold 0 0.55
 
+* the first newton pass of the operating point stalls at ss_cold in the input buffers, and gmin
+* stepping alone converges
+.options noopiter
 .tran 50p {stop_time}
 .control
 run
