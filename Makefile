@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png
 
 setup: $(VENV)/ready
 
@@ -37,6 +37,10 @@ build/gds/enndz_core.gds: layout/enndz_core.py circuit/enndz_core.sp circuit/enn
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/enndz_core.py
 	test -s $@
+
+# picture of the drawn core for the documents
+png: gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
 
 # own measurement of LU.b and the wide-line spacing rules
 rules: setup gds

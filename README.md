@@ -90,15 +90,19 @@ level that owns each net.
 ![enndz_core](doc/enndz_core.png)
 
 layout/enndz_core.py draws enndz_core in KLayout's batch mode from the kit's PCells and writes
-build/gds/enndz_core.gds, which is not committed. It reads the PFD from its schematic and places each
-side's gates as columns on one NMOS and one PMOS row, with the selectors, flip-flops, keepers and reset
-logic mirrored about the cell's vertical axis and the drivers per side. The pump sits on the axis. Its
-PMOS source units and the mirror's PMOS reference unit form one common-centroid row with the reference at
-the centre and a dummy at each end, the NMOS units a second row, and the switch pairs sit on the axis so
-that CPOUT and DUMMY leave on wires of equal length. The pump table of the script is checked against the
-schematic at every build. The four switch-gate wires run the same length from driver to pair, each
-between its partner and a supply shield. layout/png.py draws the picture above. layout/rules.py measures
-LU.b and the wide-line spacing rules on the GDS on its own, and `make rules` runs it in CI.
+build/gds/enndz_core.gds, which is not committed. It places and connects by explicit coordinates, with
+no router, and reads the PFD from its schematic, so a change of size in circuit/enndz_pfd.sp is drawn
+without editing the script. The PFD sits above the pump in four levels (drivers and sense stages,
+flip-flops, keepers with the clear chain, clock), each a row pair with its own short channel. In every
+level the two halves are mirror images about the cell's vertical axis, and the drivers of each pair sit
+on the side of the pair that they drive. Nets between levels rise on Metal5. The pump sits on the axis.
+Its PMOS source units and the mirror's PMOS reference unit form one common-centroid row with the
+reference at the centre and a dummy at each end, the NMOS units a second row, and the switch pairs sit on
+the axis so that CPOUT and DUMMY leave on wires of equal length. The two gate wires of each pair are
+matched in length (51.2 um for UP and UPB, 90.2 um for DN and DNB), lie between their partner and a
+supply, and never run beside the other pair's wires. The pump table of the script is checked against
+the schematic at every build. `make png` draws the picture above with layout/png.py, and layout/rules.py
+measures LU.b and the wide-line spacing rules on the GDS on its own (`make rules`, run in CI).
 
 ## Ports
 
@@ -130,6 +134,7 @@ pytest and the klayout module in build/venv).
 |---|---|
 | `make loop` | the main job: the loop bench at tt, which prints kpd |
 | `make gds` | draws build/gds/enndz_core.gds |
+| `make png` | draws doc/enndz_core.png from the GDS |
 | `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/, then the open items |
 | `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances and time step ten times tighter (outside CI) |
 | `make crossings` | each block's shortest benches at the crossings of the supply, temperature and passive ranges (outside CI) |
