@@ -92,8 +92,8 @@ level that owns each net.
 layout/enndz_core.py draws enndz_core in KLayout's batch mode from the kit's PCells and writes
 build/gds/enndz_core.gds, which is not committed. It places and connects by explicit coordinates, with
 no router, and reads the PFD from its schematic, so a change of size in circuit/enndz_pfd.sp is drawn
-without editing the script. The PFD sits above the pump in four levels (drivers and sense stages,
-flip-flops, keepers with the clear chain, clock), each a row pair with its own short channel. In every
+without editing the script. The PFD sits above the pump in four levels, each a row pair with its own
+short channel, with the drivers and sense stages in the level nearest the pump. In every
 level the two halves are mirror images about the cell's vertical axis, and the drivers of each pair sit
 on the side of the pair that they drive. Nets between levels rise on Metal5. The pump sits on the axis.
 Its PMOS source units and the mirror's PMOS reference unit form one common-centroid row with the
