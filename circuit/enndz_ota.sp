@@ -3,38 +3,57 @@
 * bias from the current drawn at IBIAS
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xtaildiode tailgate tailgate VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* narrow long diode puts the cascode gate about 0.6 V up, so the sink keeps its drain near 0.25 V
-xcascodecopy cascodegate IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xcascodediode cascodegate cascodegate VSS VSS sg13_lv_nmos w=0.4u l=6u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+* long tail and diode halve the drain-voltage error of the tail copy
+xtaildiode tailgate tailgate VSS VSS sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
 
-* input pair and tail
-* wide pair at L = 1 um keeps the tail above 80 mV with INP at 0.40 V in ss at 1.08 V
-xtail tail tailgate VSS VSS sg13_lv_nmos w=52u l=0.5u ng=13 ad=10.48p as=10.48p pd=61.24u ps=61.24u
-xinputp drainp INP tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-xinputn drainn INN tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* cascode gates
+* narrow long diodes at about 1.4 uA and 0.9 uA put the nmos cascode gate near 0.6 V and hold the
+* fold nodes 0.2 to 0.3 V below VDD at every corner
+xncascopy ncasgate IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xncasdiode ncasgate ncasgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpcascopy pcasgate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xpcasdiode pcasgate pcasgate VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* loads with resistive common-mode feedback
-* only the difference current flows in the resistors, so the drains swing far and drive the output devices well past their idle current
-xloadp drainp common VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xloadn drainn common VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xfastp drainp splitp VSS rppd w=0.5e-6 l=30e-6 b=0
-xslowp splitp common VSS rppd w=0.5e-6 l=180e-6 b=0
-xbypassp splitp common cap_cmim w=36.5e-6 l=36.5e-6
-xfastn drainn splitn VSS rppd w=0.5e-6 l=30e-6 b=0
-xslown splitn common VSS rppd w=0.5e-6 l=180e-6 b=0
-xbypassn splitn common cap_cmim w=36.5e-6 l=36.5e-6
+* input pair, split for current recycling
+* wide devices at L = 1 um run in weak inversion, which keeps the tail above 90 mV with INP at 0.40 V
+* at ss_cold and steers most of the tail within 80 mV of input
+xtail tail tailgate VSS VSS sg13_lv_nmos w=156u l=2u ng=13 ad=31.44p as=31.44p pd=173.24u ps=173.24u
+xinpfold folda INP tail VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xinpmirror mirrorp INP tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+xinnfold foldb INN tail VSS sg13_lv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+xinnmirror mirrorn INN tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-* sink drive
-* cascode mirror holds the diode drain at the sink drain voltage to avoid a dibl offset
-xsinkdrive sinkgate drainn VDD VDD sg13_lv_pmos w=1.34u l=0.25u ng=1 ad=0.4556p as=0.4556p pd=3.36u ps=3.36u
-xsinkcascode sinkgate cascodegate sinkmirror VSS sg13_lv_nmos w=8u l=0.25u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xsinkdiode sinkmirror sinkgate VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* recycling mirrors, 1 to 5
+* Minimum length keeps the mirror poles above the unity-gain frequency. Its drain-voltage error is the
+* same on both sides, so it gives no offset, but it raises the copy ratio and the idle current at ff_hot.
+xmirrorp mirrorp mirrorpgate VDD VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmirrorn mirrorn mirrorngate VDD VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xfolda folda mirrorngate VDD VDD sg13_lv_pmos w=15u l=0.15u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u
+xfoldb foldb mirrorpgate VDD VDD sg13_lv_pmos w=15u l=0.15u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u
 
-* class-ab output branch
-* the sink path is scaled to 2/3 of the source ratio, which centres OUT - INP at 0.55 V at every corner
-xsource OUT drainp VDD VDD sg13_lv_pmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xoutcascode OUT cascodegate outmirror VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-xsink outmirror sinkgate VSS VSS sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* diode level shift
+* The mirror diode drains sit about 0.2 V above their gates (1.3 uA in 160 kOhm, bypassed), so the
+* mirror input keeps its drain voltage with INN well above CPOUT. Without it the ss_cold sink collapses
+* near 0.75 V and the pump holds DUMMY high in a second stable state.
+xshiftp mirrorp mirrorpgate VSS rppd w=0.5e-6 l=640e-6 b=0
+xbypassp mirrorp mirrorpgate cap_cmim w=14e-6 l=14e-6
+xshiftsinkp mirrorpgate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xshiftn mirrorn mirrorngate VSS rppd w=0.5e-6 l=640e-6 b=0
+xbypassn mirrorn mirrorngate cap_cmim w=14e-6 l=14e-6
+xshiftsinkn mirrorngate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* folded cascodes and output
+* short output devices keep the sink mirror pole high, which costs gain at ff_hot
+xpcasa sinkgate pcasgate folda VDD sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+xpcasb OUT pcasgate foldb VDD sg13_lv_pmos w=24u l=0.3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
+xncasa sinkgate ncasgate sinka VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xncasb OUT ncasgate sinkb VSS sg13_lv_nmos w=16u l=0.25u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xsinka sinka sinkgate VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+xsinkb sinkb sinkgate VSS VSS sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
+
+* output capacitor
+* Only 0.5 pF is added to the pump's 2 pF. A larger one makes the buffer too slow to come back within
+* the 2 ns gaps of a near-full-period pulse train (slip bench).
+xcout OUT VSS cap_cmim w=18e-6 l=18e-6
 
 .ends enndz_ota
