@@ -3,12 +3,12 @@
 * bias from the current drawn at IBIAS
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* long tail and diode halve the drain-voltage error of the tail copy
+* long tail and diode reduce the drain-voltage error of the tail copy
 xtaildiode tailgate tailgate VSS VSS sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
 
 * cascode gates
 * narrow long diodes at about 1.4 uA and 0.9 uA put the nmos cascode gate near 0.6 V and hold the
-* fold nodes 0.2 to 0.3 V below VDD at every corner
+* fold nodes 0.24 to 0.37 V below VDD over the corners
 xncascopy ncasgate IBIAS VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xncasdiode ncasgate ncasgate VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpcascopy pcasgate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
@@ -25,7 +25,7 @@ xinnmirror mirrorn INN tail VSS sg13_lv_nmos w=40u l=1u ng=4 ad=7.6p as=10.6p pd
 
 * recycling mirrors, 1 to 5
 * Minimum length keeps the mirror poles above the unity-gain frequency. Its drain-voltage error is the
-* same on both sides, so it gives no offset, but it raises the copy ratio and the idle current at ff_hot.
+* same on both sides, so it gives little offset, but it raises the copy ratio and the idle current at ff_hot.
 xmirrorp mirrorp mirrorpgate VDD VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xmirrorn mirrorn mirrorngate VDD VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xfolda folda mirrorngate VDD VDD sg13_lv_pmos w=15u l=0.15u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u
