@@ -2,8 +2,7 @@
 
 * bias from the current drawn at IBIAS
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* a tenth above the first cut, which gives the slewing current to come back within a 2 ns gap
-xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=1.1u l=1u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u
+xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * long tail and diode reduce the drain-voltage error of the tail copy
 xtaildiode tailgate tailgate VSS VSS sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
 
@@ -33,13 +32,13 @@ xfolda folda mirrorngate VDD VDD sg13_lv_pmos w=15u l=0.15u ng=5 ad=3.3p as=3.3p
 xfoldb foldb mirrorpgate VDD VDD sg13_lv_pmos w=15u l=0.15u ng=5 ad=3.3p as=3.3p pd=20.2u ps=20.2u
 
 * diode level shift
-* A pmos diode carries the shift current from each mirror diode drain to its gate, so
+* A pmos diode in its own well carries the shift current from each mirror diode drain to its gate, so
 * the mirror input keeps its drain voltage with INN well above CPOUT. Its vsg tracks the mirror threshold
 * over the corners, and its low impedance needs no bypass capacitor, which leaves no slow tail after a
 * long pulse. Without a shift the ss_cold sink collapses near 0.75 V and the pump holds DUMMY high.
-xclampp mirrorp mirrorpgate mirrorpgate VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xclampp mirrorp mirrorpgate mirrorpgate mirrorp sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xshiftsinkp mirrorpgate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xclampn mirrorn mirrorngate mirrorngate VDD sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xclampn mirrorn mirrorngate mirrorngate mirrorn sg13_lv_pmos w=3u l=0.15u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xshiftsinkn mirrorngate tailgate VSS VSS sg13_lv_nmos w=5u l=2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * folded cascodes and output
