@@ -109,6 +109,32 @@ Dead-zone ratios set by the simulator's tolerance
    (1.5 times the CPU time), and its own tenfold-tight rerun at tt moved Q by 0.010, 0.002 and 0.030 fC
    at 0, +10 and -10 ps, and 0.006 and 0.018 fC at +2 and -2 ps.
 
+Folded-cascode OTA
+------------------
+
+The dummy-node buffer was rebuilt as a one-stage folded cascode with current recycling: a split NMOS input
+pair, PMOS recycling mirrors of 1 to 5, and the output at the cascode node.
+
+Second stable state at ss_cold
+   Without a level shift on the mirror diodes, ss_cold had a second operating point with DUMMY latched
+   near 1.0 V. A shift current of 1.3 uA in 160 kOhm of rppd, bypassed by cap_cmim, removed it.
+
+Slow return within the gaps of a slip
+   With 2 pF on the output the buffer settled without overshoot, to -6.8 mV at ss_cold and -10.6 mV at
+   ff_hot, within the 2 ns left between the near-full-period pulses of the slip bench. The output
+   capacitor was cut to 0.5 pF, which still keeps 60 degrees of margin at every corner, and the rppd
+   shift, which left a slow tail of about 50 ns after each long pulse, was replaced by a PMOS diode in
+   its own well whose drop follows the mirror threshold over the corners. The first cut of that diode,
+   with 10 percent more tail current, drew 526.5 uW at tt against 500 uW, so the tail copy is back at
+   its first size.
+
+Recovery figure taken from the wrong pulse
+   The frequency and slip figures read the recovery from the largest error of the run. With the
+   folded cascode the long pulses are about equally deep, and a creep of 0.2 to 0.5 mV over the run put
+   the largest one after the last gap, so the measurement stopped with no return and the cycle counts
+   were lost. The figures now keep the cycle counts and print the error at the end of the run where the
+   dummy node has no gap left to return in.
+
 Offset and dead-zone rows at the corners
 ----------------------------------------
 
