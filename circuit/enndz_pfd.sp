@@ -82,7 +82,7 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.19e-6} as={wp*0.34e-6}
 .ends
 
 .subckt enndz_pfd_side vdd vss in_a sel_a in_b sel_b hold up_on dn_on stretch clear q q_b_late reset_b
-+ w_pass=3u wn_q=3u wp_q=5u
++ w_pass=3u wn_q=4u wp_q=6.5u
 
 * selector, same structure and load on both sides
 * the select transistor sits above the data transistor, so the idle input cannot kick the used path
