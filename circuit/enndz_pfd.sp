@@ -82,7 +82,7 @@ XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=2 ad={wp*0.19e-6} as={wp*0.34e-6}
 .ends
 
 .subckt enndz_pfd_side vdd vss in_a sel_a in_b sel_b hold up_on dn_on stretch clear q q_b_late reset_b
-+ w_pass=3u wn_q=4u wp_q=6.5u
++ w_pass=3u wn_q=3.5u wp_q=5.8u
 
 * selector, same structure and load on both sides
 * the select transistor sits above the data transistor, so the idle input cannot kick the used path
@@ -100,6 +100,8 @@ Xarm clock_b armed reset_b armed_b vdd vss enndz_pfd_oai21 wn=0.8u wp=0.8u
 Xarmi armed_b armed vdd vss enndz_pfd_inv wn=0.8u wp=1u
 * the 4 um reset pull-up sits in the overlap loop
 Xq reset_b clock armed keep q q_b vdd vss enndz_pfd_latch wn=1.5u wp=4u
+* the q inverter is wider than the pass gate alone asks for, because q carries about 7 fF more wiring
+* than q_b_late in the drawing
 Xqi q_b q vdd vss enndz_pfd_inv wn={wn_q} wp={wp_q}
 
 * keeper, armed only while the clock is low, so it never takes the edge that sets q
