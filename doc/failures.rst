@@ -221,3 +221,13 @@ Restoring sense stages and per-gate drivers
    The plan's budgets at the switches are still missed (switch-node excursion 62 to 88 mV on the PMOS
    side against 50 mV, gate edges 42 to 65 ps against 30 ps, overlap 431 ps at ss_cold against 350 ps).
 
+Offset of the drawn core at ss_cold
+   On the extracted core the offset read 13.7 ps at tt and 20.7 ps at ss_cold (schematic 0.6 and 7.3
+   ps). The flip-flop's q carries about 18 fF of drawn wiring against 11 fF on its pass-gate copy, so
+   each pair's q-driven gate turned on 15 to 30 ps after its partner and the pair split its current at
+   the edge. Attempt 18 widened the q inverter from 3u/5u to 4u/6.5u, which moved ss_cold to -14.5 ps and
+   the skew to +23.3 ps. Attempt 19 took half the step (3.5u/5.8u) and reads 4.3, 0.9 and -8.3 ps at tt,
+   ss_cold and ff_hot on the extracted core, with ratios of 0.94 to 1.03 and the gain balance within
+   2.1 percent. The offset at ss_cold moves about 1 ps per percent of the q inverter's width. The
+   overlap at ss_cold stays at about 590 ps, because the q inverter does not sit in the reset loop.
+
