@@ -2,7 +2,8 @@
 
 * bias from the current drawn at IBIAS
 xbias IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* tail at 0.85 of the first cut, for the power row
+xtailcopy tailgate IBIAS VDD VDD sg13_lv_pmos w=0.85u l=1u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
 * long tail and diode reduce the drain-voltage error of the tail copy
 xtaildiode tailgate tailgate VSS VSS sg13_lv_nmos w=11u l=2u ng=1 ad=3.74p as=3.74p pd=22.68u ps=22.68u
 

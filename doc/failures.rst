@@ -125,8 +125,11 @@ Slow return within the gaps of a slip
    capacitor was cut to 0.5 pF, which still keeps 60 degrees of margin at every corner, and the rppd
    shift, which left a slow tail of about 50 ns after each long pulse, was replaced by a PMOS diode in
    its own well whose drop follows the mirror threshold over the corners. The first cut of that diode,
-   with 10 percent more tail current, drew 526.5 uW at tt against 500 uW, so the tail copy is back at
-   its first size.
+   with 10 percent more tail current, drew 526.5 uW at tt against 500 uW. With the tail copy back at its
+   first size the whole circuit still drew 521.3 uW at tt on the extracted core (the first CI run of the
+   drawn core), because the redrawn PFD and its wider q inverter draw more than the first PFD. The tail
+   copy is now 0.85 um against the bias diode's 4 um, which gives 484.9 uW, 64 degrees of margin at
+   every corner and the slip bench's 12 cycles at every corner.
 
 Recovery figure taken from the wrong pulse
    The frequency and slip figures read the recovery from the largest error of the run. With the

@@ -27,46 +27,76 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by the run
-`signoff run signoff/enndz.toml` on the circuit of this commit, at tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives). Where a bench runs twice at a corner
-(feedback 1 percent slow / fast) both values are given. The verdict of that run is SIGNOFF FAIL, with
-the failed rows in the table also listed as open in signoff/pending; the configuration is not signed
-off.
+The figures below come from the CI run (`make test`) of commit fd0e079 on a clean clone. Every bench
+that holds the core simulated enndz_core from its extracted netlist (capacitance only, Magic's
+extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit cells from their schematics.
+signoff's table labels these rows "met on the schematic", although its netlists show the extracted
+core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C,
+fast passives), and where a bench runs twice at a corner (feedback 1 percent slow / fast) both values
+are given. After that run the OTA's tail current was cut to 0.85 of its first value for the power row,
+and the rows that change moved most were rerun on the extracted core with `signoff sim`. Those figures
+are marked (a). The verdict of the CI run was SIGNOFF FAIL, on the power row alone (521.3 uW), with
+every other failed row listed in signoff/pending; the configuration is not signed off.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, kpd | 90 to 110 uA | 106 | | |
-| function, kpd | 80 to 120 uA | 106 | 102 | 105 |
-| deadzone_up | 0.75 to 1.25 | 1.02 | 1.14 | 0.92 |
-| deadzone_dn | 0.75 to 1.25 | 1.12 | **1.35** | 1.02 |
-| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.848 to 1.05 | | |
-| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.956 to **1.26** | | |
-| offset | -20 to 20 ps | 5.8 | **-26.7** | **39.1** |
-| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.40 (40 samples) | | |
-| ripple | at most 3 mV | 0.70 | 0.60 | 1.09 |
+| function_tt, kpd | 90 to 110 uA | 95.9 | | |
+| function, kpd | 80 to 120 uA | 95.9 | 100.6 | 96.0 |
+| function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 95.3 | |
+| deadzone_up | 0.75 to 1.25 | 0.977 | 1.034 | 0.976 |
+| deadzone_dn | 0.75 to 1.25 | 0.949 | 0.939 | 0.998 |
+| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.931 to 1.044 | | |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.926 to 1.046 | | |
+| offset | -20 to 20 ps | 5.3 | 0.9 | -6.0 |
+| gain_balance (own row) | -5 to 5 % | 0.65 | 2.17 | 1.25 |
+| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.00 (40 samples) | | |
+| ripple | at most 3 mV | 0.38 | 0.37 | 0.22 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
-| slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
-| testmode | -3 to 3 % | -0.17 | -0.06 | -0.21 |
-| power | at most 500 uW | 279 | | |
-| ota_stability | at least 60 deg | 65.7 | 62.1 | 66.1 |
-| startup | at most 2 us | 0.27 | 0.23 | 0.31 |
-| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 1.02 | 1.26 | 0.90 |
-| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 1.08 | 1.00 | 1.06 |
-| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 1.13 | 1.21 | 1.02 |
-| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 1.30 | 1.23 | 1.16 |
+| slip_release (own row) | 12 of 12 cycles | 12 / 12 (a) | 12 / 12 (a) | 12 / 12 (a) |
+| testmode | -3 to 3 % | -0.19 | -0.07 | -0.22 |
+| power | at most 500 uW | 484.9 (a) | | |
+| ota_stability | at least 60 deg | 64.2 (a) | 64.1 (a) | 63.9 (a) |
+| startup | at most 2 us | 0.26 (a) | 0.19 (a) | 0.31 (a) |
+| core_function, kpd of the core alone (enndz_core configuration) | 80 to 120 uA | 107.0 | | |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.944 | 1.057 | 0.991 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.984 | 0.834 | 1.031 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.970 | 1.062 | 0.955 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.959 | 0.997 | 0.971 |
 
-Figures in bold miss their limit. The model, the test controller and its flow are not built, so their
-rows (model, logic_bench, logic_reset, route, slack) have no figure. The slip_release row is the
-project's own: the frequency bench's slip edge is placed at the reset release measured at the corner.
+The model, the test controller and its flow are not built, so their rows (model, logic_bench,
+logic_reset, route, slack) have no figure. The core_function figure at tt is from `signoff sim` on the
+extracted core after the last PFD change, because the CI run stopped before the core's configuration.
+At ss_cold the deadzone, frequency and slip benches reached their operating point only through
+ngspice's transient fallback, which signoff notes; the PFD state is set by a reset at the start of
+every bench.
 
-Budgets of the plan that are not met, from the block benches of the first cut (schematic, outside
-CI): the PFD's overlap at the switch gates is 246 ps at ss_cold against 120 to 200 ps, the dummy-node
-OTA holds DUMMY to within 100 to 145 mV (not 20 mV) of CPOUT for a 100 uA step and gives 52 to 67 uA
-(not 120 uA) at 20 mV of error, and the PMOS switch kicks 10.4 fC (tt) and 12.2 fC (ff_hot) per edge
-against 10 fC. In the same signoff run the peak of DUMMY minus CPOUT is 86 to 96 mV in the frequency bench and 148 to
-233 mV in the testmode bench, and leaving a test moves VCTRL by -0.9 to -2.6 mV (charge into the
-filter over 10 pF).
+The deadzone bench also prints the plan's budgets at the switches. On the extracted core:
+
+| budget | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| PMOS / NMOS switch-node excursion, zero phase | 50 mV | 59 / 60 | 93 / 90 | 50 / 39 |
+| switch-gate edge, 10 to 90 percent | 30 ps | 54 | 72 | 47 |
+| pump current 100 ps after its edge, UP / DN, from DC | 5 % | 13 / 5 | 16 / 18 | 8 / -4 |
+| overlap at the switch gates | at most 350 ps at ss_cold | 366 | 588 | 253 |
+| UP against DN pulse end over 2 to 200 ps | 5 ps | 5.8 | 3.3 | 9.8 |
+| UP against DN path skew | 5 ps | 2.7 | 9.9 | -0.3 |
+| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 105.0 / 102.8 uA | 107.0 / 105.7 uA |
+| DUMMY minus CPOUT between pulses | 3 mV | -0.56 | -0.50 | -0.66 |
+
+In the same run the peak of DUMMY minus CPOUT is 61 to 69 mV in the frequency bench and 110 to 166 mV
+in the testmode bench, and leaving a test moves VCTRL by -1.1 to -2.5 mV.
+
+The deadzone deck runs at reltol = 1e-5. `make accuracy` (on the schematic, before the drawn core)
+reran it with every tolerance and the time step ten times tighter: Q moved by at most 0.032 fC at 0
+and +-10 ps (limit 0.05 fC), and by 0.015 fC at -2 ps (ss_cold) and 0.011 fC at +2 ps (ff_hot), over
+the 0.01 fC of the stretch rows.
+
+`make crossings` ran each block's short benches on the schematic, with the earlier OTA and the PFD before its last resize, at ss with
+1.32 V and -40 C, ff with 1.08 V and 85 C, ff devices with wcs passives and ss devices with bcs
+passives. Every row held (kpd 95.0 to 96.7 uA, dead-zone ratios 1.03 to 1.06, offsets -3.8 to 6.2 ps,
+12 of 12 slip cycles, ripple 0.25 to 0.40 mV, testmode -0.15 to -0.19 %, phase margin 62.9 to 68.8 deg,
+start-up 0.23 to 0.31 us) once the whole circuit's operating point at ss, 1.32 V and -40 C was started
+from gmin stepping. That case stays as the row function_ss_high_supply.
 
 ## Blocks
 
