@@ -191,7 +191,7 @@ phase halves the run against the two of the plan.
 | frequency | enndz_core and OTA, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
 | slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
 | testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V | pad against in-loop current, forced UP and DN, charge on leaving the test |
-| ota_loop | OTA with the pump as its load, loop broken at the inverting input | phase margin idle, sourcing and sinking 100 uA |
+| ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC | phase margin and DC gain idle, sourcing and sinking 100 uA |
 | core | enndz_core alone (its own configuration) with the OTA, CPOUT held at 0.55 V, phases 0 and +-100 ps | kpd from the CPOUT current |
 | startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
 
