@@ -27,48 +27,45 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-The figures below come from the CI run (`make test`) of commit fd0e079 on a clean clone. Every bench
-that holds the core simulated enndz_core from its extracted netlist (capacitance only, Magic's
-extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit cells from their schematics.
-signoff's table labels these rows "met on the schematic", although its netlists show the extracted
-core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C,
-fast passives), and where a bench runs twice at a corner (feedback 1 percent slow / fast) both values
-are given. After that run the OTA's tail current was cut to 0.85 of its first value for the power row,
-and the rows that change moved most were rerun on the extracted core with `signoff sim`. Those figures
-are marked (a). The verdict of the CI run was SIGNOFF FAIL, on the power row alone (521.3 uW), with
-every other failed row listed in signoff/pending; the configuration is not signed off.
+The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit 1d7c163 on a
+clean clone. Every bench that holds the core simulated enndz_core from its extracted netlist
+(capacitance only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit
+cells from their schematics. signoff's table for signoff/enndz.toml labels these rows "met on the
+schematic", although the netlists that it simulated hold the extracted core. Corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives), and where a
+bench runs twice at a corner (feedback 1 percent slow / fast) both values are given. The run printed
+SIGNOFF OPEN for signoff/enndz.toml, where every failed row is listed in signoff/pending, and SIGNOFF
+PASS for signoff/enndz_core.toml. The main configuration is not signed off.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_tt, kpd | 90 to 110 uA | 95.9 | | |
-| function, kpd | 80 to 120 uA | 95.9 | 100.6 | 96.0 |
+| function, kpd | 80 to 120 uA | 95.9 | 99.9 | 96.0 |
 | function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 95.3 | |
-| deadzone_up | 0.75 to 1.25 | 0.977 | 1.034 | 0.976 |
-| deadzone_dn | 0.75 to 1.25 | 0.949 | 0.939 | 0.998 |
+| deadzone_up | 0.75 to 1.25 | 0.977 | 1.035 | 0.977 |
+| deadzone_dn | 0.75 to 1.25 | 0.950 | 0.939 | 0.998 |
 | deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.931 to 1.044 | | |
-| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.926 to 1.046 | | |
-| offset | -20 to 20 ps | 5.3 | 0.9 | -6.0 |
-| gain_balance (own row) | -5 to 5 % | 0.65 | 2.17 | 1.25 |
-| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.00 (40 samples) | | |
-| ripple | at most 3 mV | 0.38 | 0.37 | 0.22 |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.924 to 1.045 | | |
+| offset | -20 to 20 ps | 5.2 | 0.9 | -6.0 |
+| gain_balance (own row) | -5 to 5 % | 0.66 | 2.10 | 1.26 |
+| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.29 (40 samples) | | |
+| ripple | at most 3 mV | 0.38 | 0.37 | 0.23 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
-| slip_release (own row) | 12 of 12 cycles | 12 / 12 (a) | 12 / 12 (a) | 12 / 12 (a) |
+| slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
 | testmode | -3 to 3 % | -0.19 | -0.07 | -0.22 |
-| power | at most 500 uW | 484.9 (a) | | |
-| ota_stability | at least 60 deg | 64.2 (a) | 64.1 (a) | 63.9 (a) |
-| startup | at most 2 us | 0.26 (a) | 0.19 (a) | 0.31 (a) |
-| core_function, kpd of the core alone (enndz_core configuration) | 80 to 120 uA | 107.0 | | |
-| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.944 | 1.057 | 0.991 |
-| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.984 | 0.834 | 1.031 |
-| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.970 | 1.062 | 0.955 |
-| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.959 | 0.997 | 0.971 |
+| power | at most 500 uW | 484.9 | | |
+| ota_stability | at least 60 deg | 64.2 | 64.1 | 63.9 |
+| startup | at most 2 us | 0.26 | 0.19 | 0.31 |
+| core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 108.2 | 111.0 | 108.8 |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.944 | 1.058 | 0.984 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.984 | 0.833 | 1.031 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.965 | 1.053 | 0.954 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.962 | 1.006 | 0.976 |
 
 The model, the test controller and its flow are not built, so their rows (model, logic_bench,
-logic_reset, route, slack) have no figure. The core_function figure at tt is from `signoff sim` on the
-extracted core after the last PFD change, because the CI run stopped before the core's configuration.
-At ss_cold the deadzone, frequency and slip benches reached their operating point only through
-ngspice's transient fallback, which signoff notes; the PFD state is set by a reset at the start of
-every bench.
+logic_reset, route, slack) have no figure. At ss_cold the deadzone, frequency and slip benches reached
+their operating point only through ngspice's transient fallback, which signoff notes; the PFD state is
+set by a reset at the start of every bench.
 
 The deadzone bench also prints the plan's budgets at the switches. On the extracted core:
 
@@ -76,14 +73,14 @@ The deadzone bench also prints the plan's budgets at the switches. On the extrac
 |---|---|---|---|---|
 | PMOS / NMOS switch-node excursion, zero phase | 50 mV | 59 / 60 | 93 / 90 | 50 / 39 |
 | switch-gate edge, 10 to 90 percent | 30 ps | 54 | 72 | 47 |
-| pump current 100 ps after its edge, UP / DN, from DC | 5 % | 13 / 5 | 16 / 18 | 8 / -4 |
+| pump current 100 ps after its edge, UP / DN, from DC | 5 % | 14 / 6 | 17 / 19 | 8 / -4 |
 | overlap at the switch gates | at most 350 ps at ss_cold | 366 | 588 | 253 |
 | UP against DN pulse end over 2 to 200 ps | 5 ps | 5.8 | 3.3 | 9.8 |
 | UP against DN path skew | 5 ps | 2.7 | 9.9 | -0.3 |
-| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 105.0 / 102.8 uA | 107.0 / 105.7 uA |
-| DUMMY minus CPOUT between pulses | 3 mV | -0.56 | -0.50 | -0.66 |
+| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 104.9 / 102.8 uA | 107.0 / 105.7 uA |
+| DUMMY minus CPOUT between pulses | 3 mV | -0.53 | -0.49 | -0.64 |
 
-In the same run the peak of DUMMY minus CPOUT is 61 to 69 mV in the frequency bench and 110 to 166 mV
+In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 118 to 177 mV
 in the testmode bench, and leaving a test moves VCTRL by -1.1 to -2.5 mV.
 
 The deadzone deck runs at reltol = 1e-5. `make accuracy` (on the schematic, before the drawn core)
@@ -194,6 +191,24 @@ phase halves the run against the two of the plan.
 | ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC | phase margin and DC gain idle, sourcing and sinking 100 uA |
 | core | enndz_core alone (its own configuration) with the OTA, CPOUT held at 0.55 V, phases 0 and +-100 ps | kpd from the CPOUT current |
 | startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
+
+Each run's time at tt on the extracted core, from the CI run of commit 1d7c163 with eight runs at a
+time on eight cores (so close to its CPU time), and the runs that CI makes:
+
+| bench | seconds a run at tt | runs in CI |
+|---|---|---|
+| deadzone | 133 (116 at 1.0 V, 139 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
+| frequency | 530 and 531 | 6 |
+| mismatch | 21 a sample on average | 40 |
+| testmode | 134 | 3 |
+| ripple | 103 | 3, and 3 more for the planted fault |
+| slip | 76 and 79 | 6 |
+| loop | 38 | 4 |
+| core (enndz_core configuration) | 36 | 3 |
+| startup | 18 | 3 |
+| ota_loop | 3 | 3 |
+
+The whole CI run took 27 min 57 s of wall time and 202 CPU minutes.
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
