@@ -31,16 +31,16 @@ def number(text):
 
 def tighten(deck):
     """The deck with its tolerances and time step at a tenth of what it runs with."""
-    lines = OPTION.findall(deck)
+    lines = list(OPTION.finditer(deck))
     if not lines:
         raise ValueError("no .option line in the deck")
     values = dict(DEFAULTS)
     for line in lines:
-        for name, value in re.findall(r"\b(reltol|abstol|vntol|chgtol)\s*=\s*(\S+)", line, re.I):
+        for name, value in re.findall(r"\b(reltol|abstol|vntol|chgtol)\s*=\s*(\S+)", line.group(0), re.I):
             values[name.lower()] = number(value)
     tight = ".options " + " ".join(f"{name}={value / 10:.3g}" for name, value in values.items())
-    last = list(OPTION.finditer(deck))[-1]
-    deck = deck[:last.end()] + "\n" + tight + deck[last.end():]
+    end = lines[-1].end()
+    deck = deck[:end] + "\n" + tight + deck[end:]
     steps = TRAN.findall(deck)
     if len(steps) != 1:
         raise ValueError("no single .tran line in the deck")

@@ -200,17 +200,22 @@ def _masked_mean(time, signal, mask):
 RECOVERY_LIMIT = 3e-3
 
 
+def first_return(time, error, start, limit=RECOVERY_LIMIT):
+    """Time from start until the error is first back within limit, or None if it never is."""
+    back = np.nonzero((time >= start) & (np.abs(error) <= limit))[0]
+    return float(time[back[0]] - start) if len(back) else None
+
+
 def recovery_time(time, error, start, limit=RECOVERY_LIMIT, stay=True):
     """Time from start until the error is back within limit, and with stay, remains there."""
     if not time[0] <= start <= time[-1]:
         raise MeasureError(f"recovery from {start * 1e9:.4g} ns, outside the run")
-    late = time >= start
     if not stay:
-        back = np.nonzero(late & (np.abs(error) <= limit))[0]
-        if not len(back):
+        back = first_return(time, error, start, limit)
+        if back is None:
             raise MeasureError("the dummy node never comes back within the limit")
-        return float(time[back[0]] - start)
-    outside = late & (np.abs(error) > limit)
+        return back
+    outside = (time >= start) & (np.abs(error) > limit)
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
@@ -250,10 +255,10 @@ def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_C
     figures["dummy_peak_mv"] = float(abs(error[peak])) * 1e3
     # a peak in the last long pulses of a run may leave no gap to return in, and then the error at the
     # end of the run is printed in place of the recovery time
-    back = np.nonzero((time >= time[peak]) & (np.abs(error) <= RECOVERY_LIMIT))[0]
-    figures["dummy_recovered"] = int(len(back) > 0)
-    if len(back):
-        figures["dummy_recovery_ns"] = float(time[back[0]] - time[peak]) * 1e9
+    back = first_return(time, error, time[peak])
+    figures["dummy_recovered"] = int(back is not None)
+    if back is not None:
+        figures["dummy_recovery_ns"] = back * 1e9
     else:
         figures["dummy_end_error_mv"] = float(abs(error[-1])) * 1e3
     if len(slips):

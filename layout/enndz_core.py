@@ -539,6 +539,14 @@ def place_shared(rows_of, columns):
     return sum(widths)
 
 
+def add_on_side(row, device, offset, sign):
+    # the dn half lies right of the axis, the up half is its mirror image on the left
+    if sign > 0:
+        row.add(device, snap(offset, 0.005))
+    else:
+        row.add(device, snap(-offset - Geometry(device).width, 0.005), flip=True)
+
+
 def place_mirrored(rows_of, gates, x):
     for gate in gates:
         width = 0
@@ -549,11 +557,7 @@ def place_mirrored(rows_of, gates, x):
                 for side, sign in (("dn", 1), ("up", -1)):
                     for member_key, device in groups[side].get(gate, []):
                         if member_key == key and device.kind == kind:
-                            own = Geometry(device).width
-                            if sign > 0:
-                                row.add(device, snap(offset, 0.005))
-                            else:
-                                row.add(device, snap(-offset - own, 0.005), flip=True)
+                            add_on_side(row, device, offset, sign)
                 offset += slot
             width = max(width, offset - x)
         x += width
@@ -572,12 +576,8 @@ def place_own(rows_of, x):
                 column = offset
                 for device in members:
                     if device.kind == kind:
-                        own = Geometry(device).width
-                        if sign > 0:
-                            row.add(device, snap(column, 0.005))
-                        else:
-                            row.add(device, snap(-column - own, 0.005), flip=True)
-                        column += own
+                        add_on_side(row, device, column, sign)
+                        column += Geometry(device).width
                 width = max(width, column - offset)
             offset += width
 
