@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 // test controller of the pfd and charge pump, clocked by the reference
-module enndz_ctrl (
+module enndz_ctrl #(
+    parameter int CYCLES = 64
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       start,
@@ -17,7 +19,7 @@ module enndz_ctrl (
   localparam logic [1:0] FORCE_UP = 2'd1;
   localparam logic [1:0] FORCE_DN = 2'd2;
   localparam logic [1:0] OVERLAP = 2'd3;
-  localparam int CYCLES = 64;
+  localparam int COUNT_BITS = $clog2(CYCLES + 1);
 
   typedef enum logic [2:0] {
     IDLE,
@@ -31,7 +33,7 @@ module enndz_ctrl (
   state_t state;
   logic [1:0] function_q;
   logic route_pad_q;
-  logic [6:0] count;
+  logic [COUNT_BITS-1:0] count;
   logic hold_up_rise, hold_dn_rise;
   logic hold_up_fall, hold_dn_fall;
   logic last_pulse;
@@ -74,12 +76,12 @@ module enndz_ctrl (
 
         // the first edge in RUN is the first that pumps; a forced state ends on the edge 64 periods later
         RUN: begin
-          if (count == 7'(CYCLES)) begin
+          if (count == COUNT_BITS'(CYCLES)) begin
             hold_up_rise <= 1'b1;
             hold_dn_rise <= 1'b1;
             state <= LEAVE;
           end else begin
-            count <= count + 7'd1;
+            count <= count + 1'b1;
           end
         end
 
@@ -99,7 +101,7 @@ module enndz_ctrl (
   end
 
   // overlapped pulses stop after the 64th, half a period before the edge that would give a 65th
-  assign last_pulse = state == RUN && function_q == OVERLAP && count == 7'(CYCLES);
+  assign last_pulse = state == RUN && function_q == OVERLAP && count == COUNT_BITS'(CYCLES);
 
   // holds are asserted on a rising edge and released on the falling edge after it
   always_ff @(negedge ref_clk or negedge rst_n) begin
