@@ -116,6 +116,6 @@ module enndz_ctrl #(
 
   assign hold_up = hold_up_rise || hold_up_fall;
   assign hold_dn = hold_dn_rise || hold_dn_fall;
-  assign busy = state != IDLE;
+  assign busy = state != IDLE || hold_up || hold_dn;
 
 endmodule
