@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png logic
 
 setup: $(VENV)/ready
 
@@ -45,6 +45,10 @@ png: gds
 # own measurement of LU.b and the wide-line spacing rules
 rules: setup gds
 	python3 layout/rules.py build/gds/enndz_core.gds enndz_core
+
+# controller bench and reset tests, as the logic bench runs them
+logic:
+	rtl/tb/run.sh
 
 stimuli: setup
 	python3 -m enndz_meas.stimuli
