@@ -334,9 +334,8 @@ def testmode_figures(time, loop_current, pad_current, segments, dummy=None, cpou
     return figures
 
 
-def mismatch_figures(time, cpout, current, windows, points=57):
-    """Worst |Iup - Idn| over their mean along the output ramp, in percent."""
-    levels = np.linspace(s.MISMATCH_LOW + 0.002, s.MISMATCH_HIGH - 0.002, points)
+def mismatch_curves(time, cpout, current, windows, levels):
+    """UP and DN currents of the forced states at the given output levels, both positive."""
     traces = {}
     for side, (start, stop) in windows.items():
         inside = (time >= start) & (time <= stop)
@@ -350,6 +349,13 @@ def mismatch_figures(time, cpout, current, windows, points=57):
     up, dn = traces["up"], -traces["dn"]
     if np.any(up <= 0) or np.any(dn <= 0):
         raise MeasureError("a forced state gives current of the wrong sign")
+    return up, dn
+
+
+def mismatch_figures(time, cpout, current, windows, points=57):
+    """Worst |Iup - Idn| over their mean along the output ramp, in percent."""
+    levels = np.linspace(s.MISMATCH_LOW + 0.002, s.MISMATCH_HIGH - 0.002, points)
+    up, dn = mismatch_curves(time, cpout, current, windows, levels)
     error = np.abs(up - dn) / (0.5 * (up + dn)) * 100
     worst = int(np.argmax(error))
     return {"worst_pct": float(error[worst]), "worst_at_v": float(levels[worst]),
