@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png logic
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png logic plots
 
 setup: $(VENV)/ready
 
@@ -45,6 +45,17 @@ png: gds
 # own measurement of LU.b and the wide-line spacing rules
 rules: setup gds
 	python3 layout/rules.py build/gds/enndz_core.gds enndz_core
+
+# datasheet curves from a run of the deadzone and mismatch benches, outside CI
+PLOTS_RUN ?= build/datasheet
+plots: setup $(VENV)/plots-ready gds
+	test -d $(PLOTS_RUN)/spec/deadzone || signoff sim signoff/enndz.toml deadzone mismatch \
+		--corner tt,ss_cold,ff_hot --samples 0 --out $(PLOTS_RUN)
+	python3 -m enndz_meas.plots $(PLOTS_RUN) doc
+
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@
 
 # controller bench and reset tests, as the logic bench runs them
 logic:
