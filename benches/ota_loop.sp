@@ -22,7 +22,8 @@ cwire_dummy dummy 0 30f
 * A large inductor broke the loop before, but with the OTA near its drive limit the operating point then
 * fell back to a transient start that the inductor never settles. A voltage and a current injection at the
 * same point give the loop gain with the loop closed (Tian's method).
-xota vdd 0 cpout inn dummy ota_bias enndz_ota
+vota_meter vdd vdd_ota 0
+xota vdd_ota 0 cpout inn dummy ota_bias enndz_ota
 vinject inn dummy dc 0 ac 0
 iinject 0 dummy dc 0 ac 0
 
@@ -30,6 +31,8 @@ iinject 0 dummy dc 0 ac 0
 op
 let supply = v(vdd)
 set supply_volts = $&supply
+let ota_current = i(vota_meter) * 1e6
+echo "ota_quiescent_ua = $&ota_current"
 
 * idle: both sources into dummy, no load on the ota
 alter @vinject[acmag]=1
