@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png flow
 
 setup: $(VENV)/ready
 
@@ -28,6 +28,10 @@ signoff: setup gds
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# test controller through the kit's stock OpenROAD flow, built under build/flow
+flow:
+	flow/run.sh
 
 # drawn core, never committed
 gds: build/gds/enndz_core.gds
