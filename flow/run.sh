@@ -21,18 +21,16 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
-# the make runs from the work folder, because the final report writes scratch files into its own
-# working folder
-export RESULTS_DIR=$work/results/ihp-sg13g2/enndz_ctrl/base
-export REPORTS_DIR=$work/reports/ihp-sg13g2/enndz_ctrl/base
-logs=$work/logs/ihp-sg13g2/enndz_ctrl/base
-
 # stock flow
+# make runs from the work folder, so that no scratch file of the tools lands in FLOW_HOME
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES="$cores" finish >"$work/flow.log" 2>&1; then
+    FLOW_VARIANT=base NUM_CORES="$cores" finish >"$work/flow.log" 2>&1; then
   tail -n 30 "$work/flow.log" >&2
   fail "the OpenROAD flow failed, see $work/flow.log"
 fi
+export RESULTS_DIR=$work/results/ihp-sg13g2/enndz_ctrl/base
+export REPORTS_DIR=$work/reports/ihp-sg13g2/enndz_ctrl/base
+logs=$work/logs/ihp-sg13g2/enndz_ctrl/base
 for file in "$RESULTS_DIR/6_final.odb" "$RESULTS_DIR/6_final.spef" "$REPORTS_DIR/5_route_drc.rpt" \
     "$logs/5_2_route.json"; do
   [[ -f $file ]] || fail "$file is missing"
@@ -45,6 +43,13 @@ figure() {
   [[ $(grep -c . <<<"$lines") -eq 1 ]] || fail "no single $name line in $file"
   [[ $lines =~ ^$name\ =\ (-?[0-9]+(\.[0-9]+)?)$ ]] || fail "line not understood in $file: $lines"
   echo "${BASH_REMATCH[1]}"
+}
+
+# a warning of the timer can mean a lost constraint, so every one stops the run
+no_warnings() {
+  if grep -E '^(\[WARNING|\[ERROR|Warning:|Error:)' "$1" >&2; then
+    fail "warnings in $1"
+  fi
 }
 
 # route violations
@@ -62,6 +67,7 @@ metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detai
 
 openroad -no_init -no_splash -exit "$root/flow/routed.tcl" >"$work/routed.log" 2>&1 ||
   fail "the check of the routed design failed, see $work/routed.log"
+no_warnings "$work/routed.log"
 antennas=$(figure antenna_violations "$work/routed.log")
 cells=$(figure cells "$work/routed.log")
 
@@ -71,6 +77,7 @@ declare -A slack
 for corner in slow fast; do
   TIMING_CORNER=$corner openroad -no_init -no_splash -exit "$root/flow/timing.tcl" \
     >"$work/timing_$corner.log" 2>&1 || fail "timing at the $corner corner failed, see $work/timing_$corner.log"
+  no_warnings "$work/timing_$corner.log"
   for check in setup hold; do
     slack[${check}_$corner]=$(figure "${check}_${corner}_ns" "$work/timing_$corner.log")
   done

@@ -13,6 +13,7 @@ read_spef $results/6_final.spef
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+check_setup -verbose
 report_parasitic_annotation
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
