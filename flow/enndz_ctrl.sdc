@@ -4,7 +4,7 @@ set_clock_uncertainty -setup 0.25 [get_clocks REF]
 set_clock_uncertainty -hold 0.1 [get_clocks REF]
 
 # drive and load
-# every input reaches the controller through an sg13g2_buf_4, as REF does
+# an sg13g2_buf_4 drives every input, as it drives REF
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 # one sg13g2_buf_1 input of about 2.5 fF and its wire
 set_load 0.01 [all_outputs]

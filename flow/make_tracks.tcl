@@ -1,4 +1,4 @@
-# pitches of the tech lef, 0.48 across the vertical layers and 0.42 across the horizontal ones
+# tech lef pitches on Metal1 to Metal5
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
