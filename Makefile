@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png cosim
 
 setup: $(VENV)/ready
 
@@ -22,7 +22,7 @@ test: pytest rules signoff pending
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup gds
+signoff: setup gds cosim
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
@@ -37,6 +37,13 @@ build/gds/enndz_core.gds: layout/enndz_core.py circuit/enndz_core.sp circuit/enn
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/enndz_core.py
 	test -s $@
+
+# test controller for the testmode bench, which ngspice runs through d_cosim
+cosim: build/cosim/enndz_ctrl_cosim.vvp
+
+build/cosim/enndz_ctrl_cosim.vvp: rtl/enndz_ctrl.sv benches/enndz_ctrl_cosim.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -s enndz_ctrl_cosim -o $@ $^
 
 # picture of the drawn core for the documents
 png: gds
@@ -60,6 +67,6 @@ accuracy: setup gds
 # each block's short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 CROSSINGS_FLAGS ?=
-crossings: setup gds
+crossings: setup gds cosim
 	-signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
 		--corner $(CROSSINGS) --samples 0 $(CROSSINGS_FLAGS) --out build/crossings

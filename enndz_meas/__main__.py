@@ -33,8 +33,9 @@ def measure(bench, plot):
         supply = v("vdd")
         return figures.ripple_figures(time, v("ref_ip"), v("vctrl"), i("vdd_meter"), float(np.max(supply)))
     if bench == "testmode":
-        return figures.testmode_figures(time, i("vctrl_meter"), i("vpad_meter"), stimuli.testmode_sequence()[1],
-                                        v("xdut.dummy"), v("xdut.cpout"))
+        pins = {name: v(name) for name in figures.TESTMODE_PINS}
+        return figures.testmode_figures(time, i("vctrl_meter"), i("vpad_meter"), pins, v("xdut.dummy"),
+                                        v("xdut.cpout"))
     if bench == "mismatch":
         return figures.mismatch_figures(time, v("cpout"), i("vcp_meter"), stimuli.mismatch_sequence()[1])
     if bench == "startup":

@@ -294,19 +294,92 @@ def ripple_figures(time, ref, vctrl, supply_current, vdd, cycles=s.RIPPLE_CYCLES
     return {"vpp_mv": worst * 1e3, "power_uw": power * 1e6}
 
 
-def segment_mean(time, signal, centre_index, cycles, average):
-    stop = s.ref_edge(centre_index + cycles) - s.PERIOD / 2
-    return window_mean(time, signal, stop - average, stop)
+TESTMODE_STATES = {(0, 0, 0, 1): "loop_up", (0, 1, 1, 0): "loop_dn", (1, 0, 0, 1): "pad_up", (1, 1, 1, 0): "pad_dn"}
+TESTMODE_ORDER = ["loop_up", "loop_dn", "pad_up", "pad_dn"]
+TESTMODE_PINS = ("test", "fb_sel", "hold_up", "hold_dn")
 
 
-def testmode_figures(time, loop_current, pad_current, segments, dummy=None, cpout=None):
+def pin_state(test, fb_sel, hold_up, hold_dn):
+    if hold_up and hold_dn:
+        return "held"
+    bits = (test, fb_sel, hold_up, hold_dn)
+    if not any(bits):
+        return "idle"
+    return TESTMODE_STATES.get(bits, f"test {test} fb_sel {fb_sel} hold_up {hold_up} hold_dn {hold_dn}")
+
+
+def pin_runs(time, pins):
+    """Runs of one state of the test pins as (state, start, stop), runs shorter than the glitch limit merged."""
+    levels = []
+    for name in TESTMODE_PINS:
+        signal = pins[name]
+        swing = float(np.max(signal) - np.min(signal))
+        if swing < s.MIN_CLOCK_SWING:
+            raise MeasureError(f"{name.upper()} swing {swing:.3g} V, a test pin swings at least {s.MIN_CLOCK_SWING} V")
+        levels.append((signal > threshold(signal)).astype(int))
+    levels = np.array(levels).T
+    changes = np.nonzero(np.any(levels[1:] != levels[:-1], axis=1))[0] + 1
+    bounds = np.concatenate(([0], changes, [len(time) - 1]))
+    runs = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        state = pin_state(*(int(bit) for bit in levels[first]))
+        start, stop = float(time[first]), float(time[last])
+        if stop - start < s.TESTMODE_GLITCH:
+            continue
+        if runs and runs[-1][0] == state:
+            runs[-1] = (state, runs[-1][1], stop)
+        else:
+            runs.append((state, start, stop))
+    return runs
+
+
+def mode_lines_low(time, pins, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return not any(np.any(pins[name][inside] > threshold(pins[name])) for name in ("test", "fb_sel"))
+
+
+def testmode_segments(time, pins):
+    """Forced segments found on the test pins as (name, start, stop), and the leave of the last test.
+
+    The pins must show the reset, then loop UP, loop DN, pad UP and pad DN in that order, each entered and
+    left with both holds asserted.
+    """
+    runs = pin_runs(time, pins)
+    expected = ["held", "idle"] + [state for name in TESTMODE_ORDER for state in ("held", name, "held", "idle")]
+    found = [run[0] for run in runs]
+    if found != expected:
+        raise MeasureError(f"test pins give {', '.join(found)}; expected {', '.join(expected)}")
+    segments = []
+    for index in range(2, len(runs), 4):
+        enter, forced, leave = runs[index:index + 3]
+        name, start, stop = forced
+        if stop - start < s.TESTMODE_AVERAGE + s.PERIOD:
+            raise MeasureError(f"{name} lasts {(stop - start) * 1e9:.4g} ns, too short to average over")
+        wanted = {"test": name.startswith("pad"), "fb_sel": name.endswith("dn")}
+        settled = (time >= enter[2] - s.PERIOD / 2) & (time <= enter[2])
+        for pin, high in wanted.items():
+            if np.any((pins[pin][settled] > threshold(pins[pin])) != high):
+                raise MeasureError(f"{pin.upper()} is not settled before {name} starts")
+        if not mode_lines_low(time, pins, leave[2] - s.PERIOD / 2, leave[2]):
+            raise MeasureError(f"TEST or FB_SEL still high when the holds are released after {name}")
+        segments.append((name, start, stop))
+    lengths = [stop - start for _, start, stop in segments]
+    if max(lengths) - min(lengths) > s.TESTMODE_GLITCH:
+        raise MeasureError("forced segments of unequal length: "
+                           + ", ".join(f"{length * 1e9:.4g}" for length in lengths) + " ns")
+    held = runs[-2]
+    leave = (held[1] - s.PERIOD / 2, held[2] + s.TESTMODE_LEAVE)
+    return segments, leave
+
+
+def testmode_figures(time, loop_current, pad_current, pins, dummy=None, cpout=None):
     """Pad current against in-loop current, forced UP and forced DN."""
-    spans = {name: (first, cycles) for name, first, cycles in segments}
+    segments, (leave_start, leave_stop) = testmode_segments(time, pins)
     means = {}
-    for name, current in (("loop_up", loop_current), ("loop_dn", loop_current),
-                          ("pad_up", pad_current), ("pad_dn", pad_current)):
-        first, cycles = spans[name]
-        means[name] = segment_mean(time, current, first, cycles, s.TESTMODE_AVERAGE)
+    for name, _, stop in segments:
+        current = pad_current if name.startswith("pad") else loop_current
+        end = stop - s.PERIOD / 2
+        means[name] = window_mean(time, current, end - s.TESTMODE_AVERAGE, end)
     errors = {}
     for side in ("up", "dn"):
         loop = means[f"loop_{side}"]
@@ -314,9 +387,6 @@ def testmode_figures(time, loop_current, pad_current, segments, dummy=None, cpou
             raise MeasureError(f"forced {side} gives no in-loop current")
         errors[side] = (means[f"pad_{side}"] - loop) / loop * 100
     worst = max(errors.values(), key=abs)
-    first, cycles = spans["leave"]
-    leave_start = s.ref_edge(first) - s.PERIOD / 2
-    leave_stop = s.ref_edge(first + cycles) - s.PERIOD / 2
     exit_charge = charge_between(time, loop_current, leave_start, leave_stop)
     figures = {
         "error_pct": worst,

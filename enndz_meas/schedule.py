@@ -32,9 +32,11 @@ MISMATCH_RAMP = 200e-9
 MISMATCH_LOW = 0.40
 MISMATCH_HIGH = 0.68
 
-# test mode: (name, start, stop) of the averaging windows, and the control edges
-TESTMODE_SEGMENT = 300e-9
+# test mode: current averaged over the end of each forced state, charge on leaving counted until this long
+# after the holds are released, test-pin states shorter than the glitch limit ignored
 TESTMODE_AVERAGE = 100e-9
+TESTMODE_LEAVE = 100e-9
+TESTMODE_GLITCH = 1e-9
 
 
 def held_windows(phases):

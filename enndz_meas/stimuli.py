@@ -53,62 +53,6 @@ def phase_sources(phases):
             + f".param stop_time={stop * 1e9:.6g}n\n")
 
 
-def ref_fall(index):
-    return s.ref_edge(index) + s.PERIOD / 2
-
-
-def testmode_sequence():
-    """Controller-like sequence: loop UP, loop DN, pad UP, pad DN, then leave.
-
-    Returns the source text and the segments as (name, first cycle, cycles).
-    """
-    cycles = round(s.TESTMODE_SEGMENT / s.PERIOD)
-    hold_up, hold_dn, fb_sel, test = [], [], [], []
-    segments = []
-    for number, (name, pad, forced) in enumerate(
-            [("loop_up", 0, "up"), ("loop_dn", 0, "dn"), ("pad_up", 1, "up"), ("pad_dn", 1, "dn")]):
-        first = number * cycles
-        # both holds asserted first, then the mode lines, then one hold released on a REF falling edge
-        hold_up.append((s.ref_edge(first) - 4e-9, 1))
-        hold_dn.append((s.ref_edge(first) - 4e-9, 1))
-        fb_sel.append((s.ref_edge(first) - 3e-9, 1 if forced == "dn" else 0))
-        test.append((s.ref_edge(first) - 3e-9, pad))
-        release = ref_fall(first)
-        if forced == "up":
-            hold_up.append((release, 0))
-        else:
-            hold_dn.append((release, 0))
-        segments.append((name, first, cycles))
-    leave = 4 * cycles
-    hold_up.append((s.ref_edge(leave) - 4e-9, 1))
-    hold_dn.append((s.ref_edge(leave) - 4e-9, 1))
-    test.append((s.ref_edge(leave + 1) - 4e-9, 0))
-    fb_sel.append((s.ref_edge(leave + 1) - 4e-9, 0))
-    hold_up.append((ref_fall(leave + 1), 0))
-    hold_dn.append((ref_fall(leave + 1), 0))
-    segments.append(("leave", leave, 6))
-    total = leave + 6
-    stop = s.ref_edge(total) + s.PERIOD / 2
-    ref = [s.ref_edge(index) for index in range(total + 1)]
-
-    def clean(changes, start):
-        level, kept = start, []
-        for time, new in changes:
-            if new != level:
-                kept.append((time, new))
-                level = new
-        return kept
-
-    text = (_pwl("vref", "ref_src", clock_points(ref, stop))
-            + _pwl("vfb", "fb_src", clock_points(ref, stop))
-            + _pwl("vhold_up", "hold_up_src", level_points(clean(hold_up, 1), stop, start=1))
-            + _pwl("vhold_dn", "hold_dn_src", level_points(clean(hold_dn, 1), stop, start=1))
-            + _pwl("vfb_sel", "fb_sel_src", level_points(clean(fb_sel, 0), stop))
-            + _pwl("vtest", "test_src", level_points(clean(test, 0), stop))
-            + f".param stop_time={stop * 1e9:.6g}n\n")
-    return text, segments
-
-
 def mismatch_sequence():
     """Forced UP while the output ramps up, then forced DN on the same ramp."""
     up_start = s.HOLD_RELEASE + s.MISMATCH_SETTLE
@@ -139,7 +83,6 @@ def write_all(folder):
     files = {
         "loop.inc": phase_sources(s.LOOP_PHASES),
         "deadzone.inc": phase_sources(s.DEADZONE_PHASES),
-        "testmode.inc": testmode_sequence()[0],
         "mismatch.inc": mismatch_sequence()[0],
     }
     for name, text in files.items():

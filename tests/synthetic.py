@@ -71,3 +71,32 @@ def trapezoid(time, start, stop, ramp, height):
     rise = np.clip((time - start) / ramp + 0.5, 0, 1)
     fall = np.clip((time - stop) / ramp + 0.5, 0, 1)
     return height * (rise - fall)
+
+
+def controller_pins(time, tests, cycles=12, delay=0.2e-9, vdd=1.2):
+    """Test pins as the controller drives them, each test given as (name, start edge).
+
+    Returns the pins and the (name, first, last) times between which each forced state pumps.
+    """
+    edge = s.ref_edge
+    fall = lambda index: s.ref_edge(index) + s.PERIOD / 2
+    hold_up = [(0.25e-9, fall(0) + delay)]
+    hold_dn = [(0.25e-9, fall(0) + delay)]
+    test, fb_sel, pumping = [], [], []
+    for name, start in tests:
+        first, last = edge(start + 3), edge(start + 3 + cycles)
+        lines = (edge(start + 1) + delay, edge(start + 4 + cycles) + delay)
+        if name.startswith("pad"):
+            test.append(lines)
+        if name.endswith("dn"):
+            fb_sel.append(lines)
+        kept, released = (hold_dn, hold_up) if name.endswith("up") else (hold_up, hold_dn)
+        kept.append((edge(start) + delay, fall(start + 5 + cycles) + delay))
+        released.append((edge(start) + delay, fall(start + 2) + delay))
+        released.append((last + delay, fall(start + 5 + cycles) + delay))
+        pumping.append((name, first + delay, last + delay))
+    pins = {}
+    for pin, spans in (("test", test), ("fb_sel", fb_sel), ("hold_up", hold_up), ("hold_dn", hold_dn)):
+        pins[pin] = sum((trapezoid(time, rise, fall_time, 50e-12, vdd) for rise, fall_time in spans),
+                        np.zeros_like(time))
+    return pins, pumping

@@ -3,7 +3,7 @@ import pytest
 
 from enndz_meas import figures, schedule as s, stimuli
 from enndz_meas.charge import MeasureError, rising_edges, window_charges
-from synthetic import clock, grid, pump, switch_gates
+from synthetic import clock, controller_pins, grid, pump, switch_gates
 
 PHI = 100e-12
 
@@ -162,19 +162,86 @@ def test_ripple_removes_drift_and_reads_peak_to_peak():
     assert result["power_uw"] == pytest.approx(240, rel=1e-6)
 
 
-@pytest.mark.parametrize("pad_up, pad_dn, worst", [(102e-6, -97e-6, -3.0), (98e-6, -101e-6, -2.0)])
-def test_testmode_picks_the_larger_error(pad_up, pad_dn, worst):
-    _, segments = stimuli.testmode_sequence()
-    stop = s.ref_edge(segments[-1][1] + segments[-1][2]) + s.PERIOD
-    time = grid(stop, 50e-12)
+TESTS = [("loop_up", 1), ("loop_dn", 19), ("pad_up", 37), ("pad_dn", 55)]
+
+
+def controller_case(tests=TESTS, values=None, stop_edge=78, cycles=12):
+    time = grid(s.ref_edge(stop_edge), 50e-12)
+    pins, pumping = controller_pins(time, tests, cycles)
+    values = values or {"loop_up": 100e-6, "loop_dn": -100e-6, "pad_up": 100e-6, "pad_dn": -100e-6}
     loop = np.zeros_like(time)
     pad = np.zeros_like(time)
+    for name, first, last in pumping:
+        inside = (time >= first) & (time < last)
+        (pad if name.startswith("pad") else loop)[inside] = values[name]
+    return time, loop, pad, pins
+
+
+@pytest.mark.parametrize("pad_up, pad_dn, worst", [(102e-6, -97e-6, -3.0), (98e-6, -101e-6, -2.0)])
+def test_testmode_picks_the_larger_error(pad_up, pad_dn, worst):
     values = {"loop_up": 100e-6, "loop_dn": -100e-6, "pad_up": pad_up, "pad_dn": pad_dn}
-    for name, first, cycles in segments[:4]:
-        inside = (time >= s.ref_edge(first)) & (time < s.ref_edge(first + cycles) - s.PERIOD / 2)
-        (loop if name.startswith("loop") else pad)[inside] = values[name]
-    result = figures.testmode_figures(time, loop, pad, segments)
+    time, loop, pad, pins = controller_case(values=values)
+    result = figures.testmode_figures(time, loop, pad, pins)
     assert result["error_pct"] == pytest.approx(worst, rel=1e-3)
+    assert result["loop_up_ua"] == pytest.approx(100, rel=1e-3)
+    assert result["loop_dn_ua"] == pytest.approx(-100, rel=1e-3)
+
+
+def test_testmode_segments_follow_the_pins():
+    time, loop, pad, pins = controller_case()
+    segments, (leave_start, leave_stop) = figures.testmode_segments(time, pins)
+    assert [name for name, _, _ in segments] == ["loop_up", "loop_dn", "pad_up", "pad_dn"]
+    # each forced state starts on the falling edge before its first pumping edge and ends on its last
+    for (name, start, stop), test in zip(segments, TESTS):
+        assert start == pytest.approx(s.ref_edge(test[1] + 2.5) + 0.2e-9, abs=0.1e-9)
+        assert stop == pytest.approx(s.ref_edge(test[1] + 15) + 0.2e-9, abs=0.1e-9)
+    assert leave_start == pytest.approx(s.ref_edge(70) - s.PERIOD / 2 + 0.2e-9, abs=0.1e-9)
+    assert leave_stop == pytest.approx(s.ref_edge(72.5) + 0.2e-9 + s.TESTMODE_LEAVE, abs=0.1e-9)
+
+
+def test_testmode_exit_charge():
+    time, loop, pad, pins = controller_case()
+    # 2 fC into the filter as TEST drops, after the last test
+    kick = s.ref_edge(71) + 1e-9
+    loop = loop + 10e-6 * ((time >= kick) & (time < kick + 0.2e-9))
+    result = figures.testmode_figures(time, loop, pad, pins)
+    assert result["exit_charge_fc"] == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("tests, match", [
+    ([("loop_up", 1), ("pad_up", 19), ("loop_dn", 37), ("pad_dn", 55)], "expected"),
+    ([("loop_up", 1), ("loop_dn", 19), ("pad_up", 37)], "expected"),
+    ([("loop_up", 1), ("loop_dn", 19), ("pad_up", 37), ("pad_dn", 55), ("pad_dn", 73)], "expected"),
+])
+def test_testmode_wrong_sequence_fails(tests, match):
+    time, loop, pad, pins = controller_case(tests=tests, stop_edge=96)
+    with pytest.raises(MeasureError, match=match):
+        figures.testmode_figures(time, loop, pad, pins)
+
+
+def test_testmode_garbled_pins_fail():
+    time, loop, pad, pins = controller_case()
+    stuck = dict(pins, hold_dn=np.zeros_like(time))
+    with pytest.raises(MeasureError, match="HOLD_DN swing"):
+        figures.testmode_figures(time, loop, pad, stuck)
+    # TEST high with both holds low between two tests
+    glitch = pins["test"] + 1.2 * ((time > s.ref_edge(18.6)) & (time < s.ref_edge(18.9)))
+    with pytest.raises(MeasureError, match="test 1 fb_sel 0 hold_up 0 hold_dn 0"):
+        figures.testmode_figures(time, loop, pad, dict(pins, test=np.minimum(glitch, 1.2)))
+
+
+def test_testmode_test_dropped_with_the_holds_fails():
+    time, loop, pad, pins = controller_case()
+    late = (time > s.ref_edge(71)) & (time < s.ref_edge(72.5) + 0.2e-9)
+    with pytest.raises(MeasureError, match="still high"):
+        figures.testmode_figures(time, loop, pad, dict(pins, test=np.where(late, 1.2, pins["test"])))
+
+
+def test_testmode_short_forced_state_fails():
+    time, loop, pad, pins = controller_case(cycles=3, tests=[("loop_up", 1), ("loop_dn", 10), ("pad_up", 19),
+                                                           ("pad_dn", 28)], stop_edge=45)
+    with pytest.raises(MeasureError, match="too short"):
+        figures.testmode_figures(time, loop, pad, pins)
 
 
 @pytest.mark.parametrize("up, dn", [(101e-6, 97e-6), (97e-6, 101e-6)])
@@ -243,15 +310,10 @@ def test_ref_without_logic_swing_fails():
 
 
 def test_testmode_short_run_fails():
-    _, segments = stimuli.testmode_sequence()
-    name, first, cycles = segments[-1]
-    stop = s.ref_edge(first + 2)
-    time = grid(stop, 50e-12)
-    loop = np.where(time < s.ref_edge(segments[1][1]), 100e-6, -100e-6)
-    pad = np.where(time < s.ref_edge(segments[3][1]), 100e-6, -100e-6)
+    time, loop, pad, pins = controller_case(stop_edge=74)
     flat = np.full_like(time, 0.55)
     with pytest.raises(MeasureError, match="outside"):
-        figures.testmode_figures(time, loop, pad, segments, flat, flat)
+        figures.testmode_figures(time, loop, pad, pins, flat, flat)
 
 
 def switch_case(up_delay=0.0, dn_end_late=0.0, up=104e-6, dn=96e-6):
