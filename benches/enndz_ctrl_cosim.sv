@@ -14,6 +14,6 @@ module enndz_ctrl_cosim (
     output logic       busy
 );
 
-  enndz_ctrl #(.CYCLES(12)) controller (.*);
+  enndz_ctrl #(.CYCLES(8)) controller (.*);
 
 endmodule

@@ -12,15 +12,17 @@ xbuf_ref ref_ip ref_src vdd_logic 0 sg13g2_buf_4
 xbuf_fb fb_ip fb_src vdd_logic 0 sg13g2_buf_4
 
 * test controller in Icarus
-* the controller is compiled with CYCLES = 12 (benches/enndz_ctrl_cosim.sv), so each forced state lasts
-* 12 reference periods and not 64, to keep the bench inside its CI time; the 64-cycle count is left to
-* the controller's own bench
-* the bench starts loop UP, loop DN, pad UP and pad DN at REF edges 1, 19, 37 and 55, each 18 periods
-* apart, which is exactly one test of 12 cycles and its entry and exit (benches/testmode_inputs.txt)
+* the controller is compiled with CYCLES = 8 (benches/enndz_ctrl_cosim.sv), so each forced state lasts 8
+* reference periods instead of 64 and the bench stays within its CI time; the 64-cycle count is left to the
+* controller's own bench
+* the tests start at REF edges 1, 15, 29 and 43 (benches/testmode_inputs.txt), 14 periods apart, which is
+* one test with its entry and exit
+* XSPICE bridges default to 1 ns of delay, so each gets its own: 1 ps from REF, 100 ps at the controller
+* outputs and 50 ps edges into the buffers
 aref_bridge [ref_ip] [ref_clk] ref_bridge
 .model ref_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-* rst_n starts high and falls at 0.1 ns, because Icarus misses a reset that is already low at time
-* zero; d_cosim holds every output low through the operating point in any case
+* rst_n starts high and falls at 0.1 ns, because Icarus misses a reset that is already low at time zero;
+* d_cosim holds every output low through the operating point in any case
 atester [rst_n start mode2 mode1 mode0] tester
 .model tester d_source input_file="$ROOT/benches/testmode_inputs.txt"
 actrl [ref_clk rst_n start mode2 mode1 mode0] [test_d hold_up_d hold_dn_d fb_sel_d busy] controller
@@ -51,15 +53,15 @@ vpad pad_hold 0 0.55
 * the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
 * gmin stepping alone converges
 .options noopiter
-.tran 100p 1957.5n
+.tran 100p 1557.5n
 .control
 * a missing controller file would leave ngspice waiting for Icarus, so stop here instead
 if `test -s $ROOT/build/cosim/enndz_ctrl_cosim.vvp && echo 1 || echo 0` = 0
   echo "error: build/cosim/enndz_ctrl_cosim.vvp is missing, make cosim builds it"
   quit 1
 end
-* ngspice lowers trtol to 1 in any deck with XSPICE devices, which doubles this run; the analog part
-* keeps the default of 7 that the bench had before the controller was added
+* ngspice lowers trtol to 1 in any deck with XSPICE devices, which doubles the run time, so the default
+* of 7 is kept
 set xtrtol=7
 run
 set filetype=binary

@@ -73,7 +73,7 @@ def trapezoid(time, start, stop, ramp, height):
     return height * (rise - fall)
 
 
-def controller_pins(time, tests, cycles=12, delay=0.2e-9, vdd=1.2):
+def controller_pins(time, tests, cycles=8, delay=0.2e-9, vdd=1.2):
     """Test pins as the controller drives them, each test given as (name, start edge).
 
     Returns the pins and the (name, first, last) times between which each forced state pumps.

@@ -162,10 +162,13 @@ def test_ripple_removes_drift_and_reads_peak_to_peak():
     assert result["power_uw"] == pytest.approx(240, rel=1e-6)
 
 
-TESTS = [("loop_up", 1), ("loop_dn", 19), ("pad_up", 37), ("pad_dn", 55)]
+CYCLES = 8
+TESTS = [("loop_up", 1), ("loop_dn", 15), ("pad_up", 29), ("pad_dn", 43)]
+# edge at which the holds end the last test, the release follows 2.5 periods later
+LAST_HOLD = TESTS[-1][1] + 3 + CYCLES
 
 
-def controller_case(tests=TESTS, values=None, stop_edge=78, cycles=12):
+def controller_case(tests=TESTS, values=None, stop_edge=LAST_HOLD + 8, cycles=CYCLES):
     time = grid(s.ref_edge(stop_edge), 50e-12)
     pins, pumping = controller_pins(time, tests, cycles)
     values = values or {"loop_up": 100e-6, "loop_dn": -100e-6, "pad_up": 100e-6, "pad_dn": -100e-6}
@@ -194,27 +197,27 @@ def test_testmode_segments_follow_the_pins():
     # each forced state starts on the falling edge before its first pumping edge and ends on its last
     for (name, start, stop), test in zip(segments, TESTS):
         assert start == pytest.approx(s.ref_edge(test[1] + 2.5) + 0.2e-9, abs=0.1e-9)
-        assert stop == pytest.approx(s.ref_edge(test[1] + 15) + 0.2e-9, abs=0.1e-9)
-    assert leave_start == pytest.approx(s.ref_edge(70) - s.PERIOD / 2 + 0.2e-9, abs=0.1e-9)
-    assert leave_stop == pytest.approx(s.ref_edge(72.5) + 0.2e-9 + s.TESTMODE_LEAVE, abs=0.1e-9)
+        assert stop == pytest.approx(s.ref_edge(test[1] + 3 + CYCLES) + 0.2e-9, abs=0.1e-9)
+    assert leave_start == pytest.approx(s.ref_edge(LAST_HOLD - 0.5) + 0.2e-9, abs=0.1e-9)
+    assert leave_stop == pytest.approx(s.ref_edge(LAST_HOLD + 2.5) + 0.2e-9 + s.TESTMODE_LEAVE, abs=0.1e-9)
 
 
 def test_testmode_exit_charge():
     time, loop, pad, pins = controller_case()
     # 2 fC into the filter as TEST drops, after the last test
-    kick = s.ref_edge(71) + 1e-9
+    kick = s.ref_edge(LAST_HOLD + 1) + 1e-9
     loop = loop + 10e-6 * ((time >= kick) & (time < kick + 0.2e-9))
     result = figures.testmode_figures(time, loop, pad, pins)
     assert result["exit_charge_fc"] == pytest.approx(2.0, rel=0.05)
 
 
 @pytest.mark.parametrize("tests, match", [
-    ([("loop_up", 1), ("pad_up", 19), ("loop_dn", 37), ("pad_dn", 55)], "expected"),
-    ([("loop_up", 1), ("loop_dn", 19), ("pad_up", 37)], "expected"),
-    ([("loop_up", 1), ("loop_dn", 19), ("pad_up", 37), ("pad_dn", 55), ("pad_dn", 73)], "expected"),
+    ([("loop_up", 1), ("pad_up", 15), ("loop_dn", 29), ("pad_dn", 43)], "expected"),
+    ([("loop_up", 1), ("loop_dn", 15), ("pad_up", 29)], "expected"),
+    (TESTS + [("pad_dn", 57)], "expected"),
 ])
 def test_testmode_wrong_sequence_fails(tests, match):
-    time, loop, pad, pins = controller_case(tests=tests, stop_edge=96)
+    time, loop, pad, pins = controller_case(tests=tests, stop_edge=LAST_HOLD + 22)
     with pytest.raises(MeasureError, match=match):
         figures.testmode_figures(time, loop, pad, pins)
 
@@ -225,14 +228,14 @@ def test_testmode_garbled_pins_fail():
     with pytest.raises(MeasureError, match="HOLD_DN swing"):
         figures.testmode_figures(time, loop, pad, stuck)
     # TEST high with both holds low between two tests
-    glitch = pins["test"] + 1.2 * ((time > s.ref_edge(18.6)) & (time < s.ref_edge(18.9)))
+    glitch = pins["test"] + 1.2 * ((time > s.ref_edge(14.6)) & (time < s.ref_edge(14.9)))
     with pytest.raises(MeasureError, match="test 1 fb_sel 0 hold_up 0 hold_dn 0"):
         figures.testmode_figures(time, loop, pad, dict(pins, test=np.minimum(glitch, 1.2)))
 
 
 def test_testmode_test_dropped_with_the_holds_fails():
     time, loop, pad, pins = controller_case()
-    late = (time > s.ref_edge(71)) & (time < s.ref_edge(72.5) + 0.2e-9)
+    late = (time > s.ref_edge(LAST_HOLD + 1)) & (time < s.ref_edge(LAST_HOLD + 2.5) + 0.2e-9)
     with pytest.raises(MeasureError, match="still high"):
         figures.testmode_figures(time, loop, pad, dict(pins, test=np.where(late, 1.2, pins["test"])))
 
@@ -310,7 +313,7 @@ def test_ref_without_logic_swing_fails():
 
 
 def test_testmode_short_run_fails():
-    time, loop, pad, pins = controller_case(stop_edge=74)
+    time, loop, pad, pins = controller_case(stop_edge=LAST_HOLD + 4)
     flat = np.full_like(time, 0.55)
     with pytest.raises(MeasureError, match="outside"):
         figures.testmode_figures(time, loop, pad, pins, flat, flat)
