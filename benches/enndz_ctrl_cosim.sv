@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// the testmode bench runs a short count to keep its run time down; the full 64-cycle count is
-// checked by the controller's own bench
+// short count for the testmode bench, which would otherwise run five times longer; the 64-cycle count is
+// left to the controller's own bench
 module enndz_ctrl_cosim (
     input  logic       ref_clk,
     input  logic       rst_n,
