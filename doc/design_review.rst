@@ -47,7 +47,8 @@ it was revised after those runs.
      - serious
      - Idle has all four test lines low. Tests are entered and left with both holds asserted around the
        change of TEST, and the 64 cycles count from the first pumping edge.
-     - testmode bench prints the charge and VCTRL step on leaving, controller bench (not built yet)
+     - testmode bench prints the charge and VCTRL step on leaving, logic bench (idle levels, holds around
+       every change of TEST and FB_SEL, 64 periods or pulses per test)
    * - R5
      - CI time. The first split gave 119 CPU minutes before the planted faults, and a fault on a sample
        row adds 10 to 20 minutes of wall time.
@@ -186,14 +187,15 @@ it was revised after those runs.
      - serious
      - The model takes the gain of each sign, Q(0), the forced-state currents and the overlap from block
        runs.
-     - model row (not built yet)
+     - model row at every corner
    * - A4
      - A transistor-level test controller in the testmode bench costs about 27 CPU minutes a CI run, and no
        controller mode pumps into the loop with TEST low.
      - serious
      - The controller runs in the testmode bench through d_cosim with Icarus, and the mode word gets a
        route bit. Bench times are measured again on the extracted core.
-     - CI wall time in the README (controller not built yet)
+     - logic bench (every function with both routes), testmode bench with the controller through d_cosim,
+       CI wall time in the README
    * - A5
      - A symmetric NAND still slows about 10 ps at ss_cold when both inputs arrive together, so a 5 ps
        budget on the reset delay alone cannot be met.
