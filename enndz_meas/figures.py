@@ -41,22 +41,31 @@ def phase_charges(time, ref, current, phases):
     return {phase: charges[index] for phase, index in s.held_windows(phases).items()}
 
 
-def gain_figures(charges):
-    """Dead-zone ratios and static phase offset from charge per phase."""
+def mean_gains(charges):
+    """Q(0) and the mean gain (Q(phi) - Q(0)) / phi over 50 to 200 ps of each sign."""
     if 0 not in charges:
         raise MeasureError("no zero-phase window")
     zero = charges[0]
+    large = [50e-12, 100e-12, 150e-12, 200e-12]
+    missing = [phase for phase in large + [-phase for phase in large] if phase not in charges]
+    if missing:
+        raise MeasureError(f"no window at {missing[0] * 1e12:g} ps")
+    up_mean = np.mean([(charges[phase] - zero) / phase for phase in large])
+    dn_mean = np.mean([(charges[-phase] - zero) / -phase for phase in large])
+    if up_mean <= 0 or dn_mean <= 0:
+        raise MeasureError(f"pump gain has the wrong sign (up {up_mean:.3g}, dn {dn_mean:.3g} A)")
+    return zero, float(up_mean), float(dn_mean)
+
+
+def gain_figures(charges):
+    """Dead-zone ratios and static phase offset from charge per phase."""
+    zero, up_mean, dn_mean = mean_gains(charges)
 
     def gain(phase):
         if phase not in charges:
             raise MeasureError(f"no window at {phase * 1e12:g} ps")
         return (charges[phase] - zero) / phase
 
-    large = [50e-12, 100e-12, 150e-12, 200e-12]
-    up_mean = np.mean([gain(phase) for phase in large])
-    dn_mean = np.mean([gain(-phase) for phase in large])
-    if up_mean <= 0 or dn_mean <= 0:
-        raise MeasureError(f"pump gain has the wrong sign (up {up_mean:.3g}, dn {dn_mean:.3g} A)")
     figures = {
         "ratio_up": gain(10e-12) / up_mean,
         "ratio_dn": gain(-10e-12) / dn_mean,
@@ -136,6 +145,17 @@ def edge_times(time, gate, start, stop):
     return rise, fall
 
 
+def gate_pulses(time, gates, start, stop):
+    """(rise, fall) of the UP and DN pulses in a window, timed on UPB (low while on) and DN (high while on)."""
+    return pulse_times(time, -gates["upb"], start, stop), pulse_times(time, gates["dn"], start, stop)
+
+
+def overlap_time(time, gates, start, stop):
+    """Time that UP and DN are both on in a window, from the later rise to the earlier fall."""
+    (up_rise, up_fall), (dn_rise, dn_fall) = gate_pulses(time, gates, start, stop)
+    return min(up_fall, dn_fall) - max(up_rise, dn_rise)
+
+
 def switch_figures(time, ref, current, gates, pswitch, nswitch, charges_figures):
     """Budgets at the switches: gate edges, switch-node excursion, skew, overlap, pulse-end shift.
 
@@ -152,8 +172,7 @@ def switch_figures(time, ref, current, gates, pswitch, nswitch, charges_figures)
 
     start, stop = span(0)
     inside = (time >= start) & (time <= stop)
-    up_rise, up_fall = pulse_times(time, on["up"], start, stop)
-    dn_rise, dn_fall = pulse_times(time, on["dn"], start, stop)
+    (up_rise, up_fall), (dn_rise, dn_fall) = gate_pulses(time, gates, start, stop)
     edges = {}
     for name in ("up", "dn"):
         edges[name] = edge_times(time, gates[name], start, stop)

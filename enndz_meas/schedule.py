@@ -32,6 +32,15 @@ MISMATCH_RAMP = 200e-9
 MISMATCH_LOW = 0.40
 MISMATCH_HIGH = 0.68
 
+# model bench: the gain points after the deadzone bench's settling windows, and a separate +50 ps run
+MODEL_GAIN_POINTS = [0, 50e-12, -50e-12, 100e-12, -100e-12, 150e-12, -150e-12, 200e-12, -200e-12]
+MODEL_GAIN_PHASES = [0] * DEADZONE_SETTLE + MODEL_GAIN_POINTS
+MODEL_CHECK_PHASE = 50e-12
+MODEL_CHECK_PHASES = [0] * DEADZONE_SETTLE + [MODEL_CHECK_PHASE] * 2
+MODEL_OUTPUT = 0.55
+MODEL_FORCED_SETTLE = 60e-9
+MODEL_FORCED_AVERAGE = 20e-9
+
 # test mode: (name, start, stop) of the averaging windows, and the control edges
 TESTMODE_SEGMENT = 300e-9
 TESTMODE_AVERAGE = 100e-9
