@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png
+.PHONY: setup loop test pytest rules signoff stimuli pending accuracy crossings gds png model-curve model-loop
 
 setup: $(VENV)/ready
 
@@ -63,3 +63,17 @@ CROSSINGS_FLAGS ?=
 crossings: setup gds
 	-signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
 		--corner $(CROSSINGS) --samples 0 $(CROSSINGS_FLAGS) --out build/crossings
+
+# sweeps on the model outside CI, each corner with the parameters of a model bench run
+MODEL_RUN ?= build/model
+MODEL_PARAMETERS := $(foreach corner,tt ss_cold ff_hot,$(MODEL_RUN)/spec/model/$(corner)/model_parameters.txt)
+
+$(MODEL_PARAMETERS) &: | setup gds
+	-signoff sim signoff/enndz.toml model --corner tt,ss_cold,ff_hot --samples 0 --out $(MODEL_RUN)
+	for file in $(MODEL_PARAMETERS); do test -s $$file || { echo "no $$file" >&2; exit 1; }; done
+
+model-curve: setup $(MODEL_PARAMETERS)
+	python3 -m enndz_meas.model_curve $(MODEL_RUN) build/model_curve.csv
+
+model-loop: setup $(MODEL_PARAMETERS)
+	python3 -m enndz_meas.model_loop $(MODEL_RUN) build/model_loop.csv

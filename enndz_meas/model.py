@@ -176,29 +176,39 @@ def read_parameters(path):
     return parameters
 
 
-def build_model(folder, parameters, name="model"):
-    """Compiles the model's testbench with the given parameters and returns the vvp file."""
+def build_model(folder, parameters, name="model", sources=None, settings=None):
+    """Compiles a testbench of the model with the given parameters and returns the vvp file.
+
+    settings holds further parameters of the testbench, written as they are.
+    """
     folder = pathlib.Path(folder)
     output = folder / f"{name}.vvp"
     defines = [f"-Ptb.{key}={parameters[key]:.9g}" for key in PARAMETERS]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + defines + [str(path) for path in MODEL_SOURCES],
-                            capture_output=True, text=True)
+    defines += [f"-Ptb.{key}={value}" for key, value in (settings or {}).items()]
+    sources = [str(path) for path in (sources or MODEL_SOURCES)]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + defines + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog returned {result.returncode}: {result.stderr.strip()}")
     return output
 
 
-def run_model(folder, parameters, phases, name="model"):
-    """Charge per cycle of the model at each phase (s), keyed by phase as given."""
-    folder = pathlib.Path(folder)
-    program = build_model(folder, parameters, name)
-    phase_file = folder / f"{name}_phases.txt"
-    phase_file.write_text("".join(f"{phase * 1e12:.6f}\n" for phase in phases))
-    result = subprocess.run(["vvp", "-n", str(program), f"+phases={phase_file}"], capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+def simulate(folder, program, arguments, name):
+    """Runs a compiled testbench and returns its output lines; a failed run fails."""
+    result = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
+    pathlib.Path(folder, f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp returned {result.returncode}, see {name}.log")
-    points = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
+    return result.stdout.splitlines()
+
+
+def run_model(folder, parameters, phases, name="model", cycles=None):
+    """Charge per cycle of the model at each phase (s), keyed by phase as given."""
+    folder = pathlib.Path(folder)
+    program = build_model(folder, parameters, name, settings={"CYCLES": cycles} if cycles else None)
+    phase_file = folder / f"{name}_phases.txt"
+    phase_file.write_text("".join(f"{phase * 1e12:.6f}\n" for phase in phases))
+    lines = simulate(folder, program, [f"+phases={phase_file}"], name)
+    points = [line.split() for line in lines if line.startswith("point ")]
     if len(points) != len(phases):
         raise BenchError(f"the model printed {len(points)} results for {len(phases)} phases, see {name}.log")
     charges = {}
