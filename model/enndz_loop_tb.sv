@@ -1,7 +1,6 @@
 `timescale 1ps / 1fs
 
-// Steps the vco's free-running frequency by SHIFT at T_SHIFT and prints every REF and FB rising edge,
-// and VCTRL, the vco frequency and the pump charge at every REF falling edge, one event a line.
+// frequency step of the loop on the model
 module tb #(
     parameter real GAIN_UP = 104e-6,
     parameter real GAIN_DN = 104e-6,
@@ -68,6 +67,7 @@ module tb #(
     #(T_STOP) $finish;
   end
 
+  // edges, and the loop state between pulses
   always @(posedge ref_clk) $display("ref %.3f", $realtime);
   always @(posedge fb_clk) $display("fb %.3f", $realtime);
   always @(negedge ref_clk) $display("mid %.3f %.9f %.3f %.9e", $realtime, vctrl, frequency, loop.pump.charge);

@@ -1,7 +1,6 @@
 `timescale 1ps / 1fs
 
-// Runs the model once for each phase in the file given by +phases=FILE (ps, one a line) and prints
-// "point PHASE CHARGE" with the charge of the last of CYCLES reference cycles in coulombs.
+// charge of one reference cycle at each phase of a list (+phases=FILE, ps)
 module tb #(
     parameter real GAIN_UP = 104e-6,
     parameter real GAIN_DN = 104e-6,
@@ -91,6 +90,7 @@ module tb #(
       hold_up = 1'b0;
       hold_dn = 1'b0;
 
+      // last of CYCLES windows, each centred on a REF edge
       #(base + (CYCLES - 1.5) * PERIOD - $realtime);
       first = charge_now();
       #(PERIOD);
