@@ -108,7 +108,8 @@ module enndz_loop #(
     #(STEP);
     advance();
     if (cycles + frequency * STEP * 1e-12 >= next_edge) begin
-      fb_clk <= #((next_edge - cycles) / frequency * 1e12) next_level;
+      // a rise of frequency inside the last step can carry the phase a few fs past the edge
+      fb_clk <= #(next_edge > cycles ? (next_edge - cycles) / frequency * 1e12 : 0.0) next_level;
       next_edge = next_edge + DIVIDE / 2.0;
       next_level = !next_level;
     end
