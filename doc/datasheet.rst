@@ -1,0 +1,581 @@
+ENNDZ phase-frequency detector and charge pump
+===============================================
+
+ENNDZ is the phase-frequency detector (PFD) and charge pump of a 2.4 GHz integer-N synthesizer with a
+40 MHz reference and a divide-by-60 feedback, on IHP SG13G2 with sg13_lv MOS at 1.2 V. It converts the
+time between the reference (REF) and the divided VCO clock (FB) into charge on the loop filter, and it
+has no dead zone. The charge per reference cycle stays proportional to the phase error down to 10 ps at
+every corner, on the extracted layout and under mismatch.
+
+The pump sources of 100 uA never turn off. A pulse only steers them between the output CPOUT and a dummy
+node, which an OTA holds at the CPOUT voltage, so the drain of each source sits at the same voltage in
+both switch states and no charge is shared at a transition. The PFD takes its reset from the switch
+gates after the drivers, so a reset cannot end before both switch pairs are fully on. Each switch gate
+is sensed by its own restoring stage ahead of a reset gate that is symmetric in its inputs, so the end
+of the pulses does not move with the separation of the edges. A keeper latch per side holds an edge
+that arrives while its flip-flop is still set or in reset, so a cycle slip never gives a cycle of the
+wrong sign.
+
+Block diagram
+-------------
+
+::
+
+               +-----------------------------------------------+
+    REF ------>| enndz_pfd  UP/UPB  +-----------+ CPOUT  +----------+
+    FB  ------>| selectors ------->| enndz_cp  |------->| enndz_mux|---> VCTRL --+-- enndz_filter --> VSSF
+    HOLD_UP -->| flip-flops DN/DNB | steering  |        | loop gate|              |  8 k + 100 p, 10 p
+    HOLD_DN -->| keepers   ------->| pump      |        | T-switch |---> PAD
+    FB_SEL --->| drivers   |        +-----------+        +----------+
+               +-----------+          | DUMMY ^ CPOUT        ^ TEST
+                                      v       |
+                                 +---------------+     +------------+
+                                 | enndz_ota     |<----| enndz_bias |<--- IREF (10 uA)
+                                 | DUMMY = CPOUT |     | VBP VBPC   |
+                                 +---------------+     | VBN VBNC   |
+                                                       +------------+
+
+enndz_pfd, enndz_cp and enndz_bias form the drawn cell enndz_core. The OTA (enndz_ota), the loop
+filter (enndz_filter) and the test mux (enndz_mux) are schematic blocks.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - pin
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, ground
+   * - VSSF
+     - supply
+     - loop filter return, joined to VSS outside the IP
+   * - REF
+     - input
+     - 40 MHz reference clock, CMOS levels
+   * - FB
+     - input
+     - divided VCO clock, CMOS levels
+   * - IREF
+     - input
+     - 10 uA reference current, sunk by the bias mirror
+   * - VCTRL
+     - output
+     - loop filter node, to the VCO tuning input
+   * - PAD
+     - analog
+     - to the padres side of the kit's sg13g2_IOPadAnalog
+   * - TEST
+     - input
+     - routes CPOUT to PAD and opens the filter path
+   * - HOLD_UP, HOLD_DN
+     - input
+     - hold the UP or DN flip-flop and its keeper cleared
+   * - FB_SEL
+     - input
+     - clocks the DN flip-flop from REF instead of FB
+
+The four test inputs are low in normal operation. They are driven by the test controller described
+below.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - quantity
+     - min
+     - typ
+     - max
+   * - supply VDD (V)
+     - 1.08
+     - 1.2
+     - 1.32
+   * - temperature (C)
+     - -40
+     - 27
+     - 85
+   * - reference frequency (MHz)
+     - 
+     - 40
+     - 
+   * - IREF (uA)
+     - 
+     - 10
+     - 
+   * - CPOUT and VCTRL (V)
+     - 0.40
+     - 0.55
+     - 0.68
+   * - PAD (V)
+     - VSS
+     - 
+     - VDD
+
+PAD must be kept between VSS and VDD at all times. A pad driven above about 1.6 V in normal mode turns
+on the PMOS of the open pad switch and stresses its 1.2 V gate oxide. REF and FB were simulated through
+the kit's sg13g2_buf_4 from sources with 50 ps edges, and the test inputs through sg13g2_buf_1.
+
+Electrical characteristics
+--------------------------
+
+Every row below is a row of the specification or a project row, judged by `signoff run` in CI at the
+corners tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast
+passives). The source column says where a figure comes from. "Extracted" means that enndz_core was
+simulated from Magic's capacitance-only extraction of its layout, with the OTA, filter, mux and kit
+cells from their schematics. The runs are named below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 11 9 9 9 12 4
+
+   * - row
+     - condition
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+     - run
+   * - function_tt, kpd
+     - charge per cycle over phase at +-100 ps, whole circuit into its filter
+     - 90 to 110 uA
+     - 95.9
+     -
+     -
+     - extracted
+     - A
+   * - function, kpd
+     - as above
+     - 80 to 120 uA
+     - 95.9
+     - 99.9
+     - 96.0
+     - extracted
+     - A
+   * - function_ss_high_supply (project row)
+     - kpd at ss, -40 C and 1.32 V
+     - 80 to 120 uA
+     -
+     - 95.3
+     -
+     - extracted
+     - A
+   * - deadzone_up
+     - G(+10 ps) over the mean G from +50 to +200 ps, CPOUT at 0.55 V
+     - 0.75 to 1.25
+     - 0.977
+     - 1.035
+     - 0.977
+     - extracted
+     - A
+   * - deadzone_dn
+     - G(-10 ps) over the mean G from -50 to -200 ps
+     - 0.75 to 1.25
+     - 0.950
+     - 0.939
+     - 0.998
+     - extracted
+     - A
+   * - deadzone_up_mismatch
+     - deadzone_up in each of 40 fixed-seed mismatch samples
+     - 0.75 to 1.25
+     - 0.931 to 1.044
+     -
+     -
+     - extracted
+     - A
+   * - deadzone_dn_mismatch
+     - deadzone_dn in each of 40 samples
+     - 0.75 to 1.25
+     - 0.924 to 1.045
+     -
+     -
+     - extracted
+     - A
+   * - offset
+     - static phase offset, nominal devices, CPOUT at 0.55 V
+     - -20 to 20 ps
+     - 5.2
+     - 0.9
+     - -6.0
+     - extracted
+     - A
+   * - gain_balance (project row)
+     - UP gain minus DN gain over their mean, 50 to 200 ps
+     - -5 to 5 %
+     - 0.66
+     - 2.10
+     - 1.26
+     - extracted
+     - A
+   * - mismatch
+     - worst abs(Iup - Idn) over their mean, CPOUT 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
+     - at most 6 %
+     - 3.29
+     -
+     -
+     - extracted
+     - A
+   * - ripple
+     - in-cycle peak-to-peak on VCTRL, inputs in phase
+     - at most 3 mV
+     - 0.38
+     - 0.37
+     - 0.23
+     - extracted
+     - A
+   * - frequency
+     - cycles of 120 with the right net sign, FB 1 % slow and fast
+     - 120
+     - 120, 120
+     - 120, 120
+     - 120, 120
+     - extracted
+     - A
+   * - slip_release (project row)
+     - cycles of 12 with the right sign, slip edge at the reset release
+     - 12
+     - 12, 12
+     - 12, 12
+     - 12, 12
+     - extracted
+     - A
+   * - testmode
+     - pad current at 0.55 V against the in-loop current, forced UP and DN, test inputs from the controller
+     - -3 to 3 %
+     - -0.25
+     - -0.10
+     - -0.28
+     - extracted core, mux schematic
+     - B
+   * - power
+     - supply power, inputs in phase, 40 MHz, IREF included
+     - at most 500 uW
+     - 484.9
+     -
+     -
+     - extracted
+     - A
+   * - ota_stability
+     - phase margin of the dummy-node buffer with its load, idle, sourcing and sinking
+     - at least 60 deg
+     - 64.2
+     - 64.1
+     - 63.9
+     - schematic
+     - A
+   * - startup
+     - supply ramp to pump current within 2 % and DUMMY within 10 mV
+     - at most 2 us
+     - 0.26
+     - 0.19
+     - 0.31
+     - extracted
+     - A
+   * - model
+     - model against transistors, charge per cycle at +50 ps
+     - -10 to 10 %
+     - -2.58
+     - -0.37
+     - -4.15
+     - model and extracted
+     - C
+   * - logic_bench
+     - failed checks of the controller bench around the model
+     - 0
+     - 0 of 119
+     -
+     -
+     - RTL and model
+     - D
+   * - logic_reset
+     - unknown controller outputs after reset, RTL and kit-mapped netlist
+     - 0
+     - 0 of 376
+     -
+     -
+     - RTL and netlist
+     - D
+   * - route
+     - detailed-route and antenna violations, stock flow
+     - 0
+     - 0
+     -
+     -
+     - routed controller
+     - E
+   * - slack
+     - worst setup and hold slack, slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.097
+     -
+     -
+     - routed controller
+     - E
+   * - core_function (enndz_core configuration)
+     - kpd of the core alone, CPOUT at 0.55 V
+     - 80 to 120 uA
+     - 108.2
+     - 111.0
+     - 108.8
+     - extracted
+     - A
+   * - deadzone_2ps_up (stretch)
+     - G(+2 ps) over the mean G from +50 to +200 ps
+     - 0.75 to 1.25
+     - 0.944
+     - 1.058
+     - 0.984
+     - extracted
+     - A
+   * - deadzone_2ps_dn (stretch)
+     - G(-2 ps) over the mean G from -50 to -200 ps
+     - 0.75 to 1.25
+     - 0.984
+     - 0.833
+     - 1.031
+     - extracted
+     - A
+   * - deadzone_1v0_up (stretch)
+     - deadzone_up at VDD 1.0 V
+     - 0.75 to 1.25
+     - 0.965
+     - 1.053
+     - 0.954
+     - extracted
+     - A
+   * - deadzone_1v0_dn (stretch)
+     - deadzone_dn at VDD 1.0 V
+     - 0.75 to 1.25
+     - 0.962
+     - 1.006
+     - 0.976
+     - extracted
+     - A
+
+The runs that made these figures:
+
+- A: the CI run of commit 1d7c163 (``.ci/run`` on a clean clone). The circuits and these benches have
+  not changed since, and a signoff sim of the deadzone and mismatch benches at commit 6c3aeac gave the
+  same figures to every printed digit.
+- B: signoff sim of the testmode bench at commit 654732f, with the controller in Icarus through d_cosim.
+- C: signoff sim of the model bench at commit 70bca84.
+- D: signoff sim of the logic bench at commit d7a0887.
+- E: signoff sim of the flow bench at commit 8e6172b (126 cells, worst slack is hold at the fast corner).
+
+signoff labels the rows of the main configuration "met on the schematic", although the netlists that it
+simulates hold the extracted core. Every row is met, and the main configuration still ends in SIGNOFF
+OPEN because of the open items listed at the end of this page. The 2 ps and 1.0 V rows are stretch
+goals and gate nothing.
+
+Typical curves
+--------------
+
+The curves are drawn by ``make plots`` (enndz_meas/plots.py) from the raw files of a signoff sim of the
+deadzone and mismatch benches at commit 6c3aeac, on the extracted core with nominal devices at each
+corner's own supply.
+
+.. image:: charge_phase.png
+
+Charge per reference cycle against phase error, CPOUT held at 0.55 V.
+
+.. image:: gain_ratio.png
+
+Gain G(phi) = (Q(phi) - Q(0)) / phi over the mean gain from 50 to 200 ps of the same sign, down to 2 ps.
+The shaded band is the specification's 0.75 to 1.25.
+
+.. image:: mismatch.png
+
+UP against DN current in the forced states along CPOUT. The mismatch row itself is judged on 40
+mismatch samples at 1.08 V (3.29 percent, mean plus three sigma), which the curves do not show.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient run, so the pump's
+noise is an estimate from a .noise run with static switch gates (noise bench, pump and bias from their
+schematics, both sources steered into CPOUT, which is the state of the overlap).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pump current noise, both sources into CPOUT (pA/sqrt(Hz))
+     - tt
+     - ss_cold
+     - ff_hot
+   * - at 10 kHz
+     - 60.2
+     - 63.8
+     - 56.2
+   * - at 1 MHz
+     - 23.2
+     - 22.5
+     - 23.4
+
+These are from a signoff sim of the noise bench at commit 42f0075. The bench includes the noise of the
+bench's IREF source resistance (5 MOhm), which the mirror multiplies by ten.
+
+Referred to the PFD input, the pump contributes about S_i x (t_on / T) / (Icp / 2 pi)^2, with t_on the
+overlap of the zero-phase pulses. With the tt figures (23.2 pA/sqrt(Hz) at 1 MHz, t_on = 366 ps,
+T = 25 ns, Icp = 100 uA) this is 3.1e-14 rad^2/Hz, or -138 dBc/Hz, which the divide by 60 raises to
+about -103 dBc/Hz in band at 2.4 GHz. The estimate ignores the cyclostationary shape of the noise and the
+flicker corner of the switches, and it is not a measured figure.
+
+Test modes and the test controller
+----------------------------------
+
+The test controller (rtl/enndz_ctrl.sv) lets a production tester measure the pump currents at the
+pad. It is clocked by REF, takes a mode word and a start, and drives TEST, HOLD_UP, HOLD_DN and FB_SEL
+through sg13g2_buf_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - port
+     - direction
+     - description
+   * - ref_clk
+     - input
+     - REF, 40 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - starts a test with the mode word present at the same rising REF edge
+   * - mode[1:0]
+     - input
+     - function: 0 normal, 1 forced UP, 2 forced DN, 3 overlapped pulses
+   * - mode[2]
+     - input
+     - route: 1 to the pad (TEST high), 0 into the loop filter
+   * - test, hold_up, hold_dn, fb_sel
+     - output
+     - to TEST, HOLD_UP, HOLD_DN and FB_SEL of the IP
+   * - busy
+     - output
+     - high from start until the holds are released again, and during reset
+
+In its idle state every output is low and the PFD works normally. While rst_n is low both holds are
+asserted. A start with a mode other than normal, sampled on a rising REF edge, runs the following
+sequence. Times are in REF periods T from the first rising edge that pumps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - time
+     - pins
+   * - -3 T, the rising edge that samples start
+     - HOLD_UP and HOLD_DN asserted
+   * - -2 T
+     - TEST set to the route bit, FB_SEL set for forced DN and overlapped pulses
+   * - -0.5 T, falling edge
+     - holds of the mode released: forced UP keeps HOLD_DN, forced DN keeps HOLD_UP, overlapped pulses
+       release both
+   * - 0 to 64 T
+     - forced UP or DN on, or one overlapped pulse pair at each rising edge from 0 to 63 T
+   * - 64 T (forced states), 63.5 T (overlap)
+     - both holds asserted, TEST unchanged
+   * - 65 T
+     - TEST and FB_SEL low
+   * - 66.5 T, falling edge
+     - both holds released, busy low
+
+A forced state therefore delivers exactly 64 periods of Iup or Idn (1.6 us, about 160 pC), and the
+overlap mode 64 overlapped pulse pairs. TEST only changes under both holds, so no pulse is split
+between the filter and the pad, and a test can pump into the loop filter with TEST low when the route
+bit is 0. The controller is synthesised and routed by the kit's stock OpenROAD flow (flow/run.sh).
+
+Real-number model
+-----------------
+
+model/enndz_pfdcp.sv is a real-number SystemVerilog model of the PFD and pump for Icarus
+(``iverilog -g2012``). REF and FB edges set two flip-flops with keepers, which are cleared T_OVERLAP
+after the later edge. While both are on, the current is Q_ZERO / T_OVERLAP, and a lone UP or DN pulse
+carries GAIN_UP or GAIN_DN for its first 200 ps (T_EDGE) and then its forced-state current I_UP or I_DN.
+The charge per cycle is therefore Q_ZERO + GAIN_UP x phi for a phase error phi from 0 to 200 ps, and the
+same with GAIN_DN below zero. HOLD_UP, HOLD_DN and FB_SEL act as on the IP, so the model serves the
+test controller's bench as well as loop studies.
+
+The model bench measures the parameters on the transistors at each corner, from block simulations of the
+extracted core with the OTA, and compares the model with a separate transistor run at +50 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - GAIN_UP (uA)
+     - 104.41
+     - 104.71
+     - 107.00
+   * - GAIN_DN (uA)
+     - 103.72
+     - 102.78
+     - 105.70
+   * - Q_ZERO (fC)
+     - -0.545
+     - -0.098
+     - +0.641
+   * - I_UP (uA)
+     - 101.36
+     - 100.65
+     - 102.81
+   * - I_DN (uA)
+     - 101.67
+     - 100.98
+     - 102.50
+   * - T_OVERLAP (ps)
+     - 366.5
+     - 588.3
+     - 253.4
+   * - charge at +50 ps, model / transistors (fC)
+     - 4.675 / 4.799
+     - 5.138 / 5.157
+     - 5.991 / 6.250
+   * - charge_error_pct
+     - -2.58
+     - -0.37
+     - -4.15
+
+The parameters and errors are from the signoff sim of the model bench at commit 70bca84 (run C above).
+
+To use the model, instantiate enndz_pfdcp with these parameters, drive ref_clk, fb_clk, hold_up,
+hold_dn and fb_sel as the IP's pins, and read current (A into CPOUT) or charge (C). The parameters of
+any corner are written by the model bench to model_parameters.txt in its run folder. ``make
+model-curve`` gives the charge against phase from -T to +T on the model, and ``make model-loop`` the
+synthesizer loop's answer to a frequency step (VCO gain of 500 MHz/V assumed, a 25 MHz step settles in
+2.2 to 2.3 us with 21 percent overshoot of VCTRL and no cycle slip at any corner). The model, its bench
+and both sweeps are described in the Real-number model reference page, with their results.
+
+Layout
+------
+
+.. image:: enndz_core.png
+
+enndz_core is one cell of 258.8 by 140.4 um (0.036 mm2), drawn from the kit's parameterized cells by
+layout/enndz_core.py in KLayout's batch mode. The PFD sits above the pump in four levels whose halves
+are mirror images about the vertical axis, with the switch drivers of each pair on the side of the pair
+that they drive. The pump's PMOS and NMOS source units form two common-centroid rows with the mirror's
+reference units at the centre and a dummy at each end, and the switch pairs sit on the axis so that
+CPOUT and DUMMY leave on wires of equal length. The CI run of commit 1d7c163 found no DRC error and an
+LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own measurement of LU.b and the
+wide-line spacing rules passed.
+
+Open items
+----------
+
+OPEN_SECTION
