@@ -22,8 +22,17 @@ test: pytest rules signoff pending
 pytest: setup
 	python3 -m pytest -q tests
 
+# the configurations run side by side, and their logs are printed in order once both have ended
 signoff: setup gds cosim
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/logs
+	pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "open items (signoff/pending):"

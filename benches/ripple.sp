@@ -37,7 +37,7 @@ vpad pad_ext 0 0
 * gmin stepping alone converges
 .options noopiter
 .ic v(vctrl)=0.55 v(xdut.xfilter.zero)=0.55
-.tran 100p 635n
+.tran 100p 310n
 .control
 run
 set filetype=binary

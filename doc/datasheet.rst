@@ -133,7 +133,7 @@ cells from their schematics. The runs are named below the table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 11 9 9 9 12 4
+   :widths: 18 32 12 9 9 9 11
 
    * - row
      - condition
@@ -142,7 +142,6 @@ cells from their schematics. The runs are named below the table.
      - ss_cold
      - ff_hot
      - source
-     - run
    * - function_tt, kpd
      - charge per cycle over phase at +-100 ps, whole circuit into its filter
      - 90 to 110 uA
@@ -150,7 +149,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - extracted
-     - A
    * - function, kpd
      - as above
      - 80 to 120 uA
@@ -158,7 +156,6 @@ cells from their schematics. The runs are named below the table.
      - 99.9
      - 96.0
      - extracted
-     - A
    * - function_ss_high_supply (project row)
      - kpd at ss, -40 C and 1.32 V
      - 80 to 120 uA
@@ -166,7 +163,6 @@ cells from their schematics. The runs are named below the table.
      - 95.3
      -
      - extracted
-     - A
    * - deadzone_up
      - G(+10 ps) over the mean G from +50 to +200 ps, CPOUT at 0.55 V
      - 0.75 to 1.25
@@ -174,7 +170,6 @@ cells from their schematics. The runs are named below the table.
      - 1.035
      - 0.977
      - extracted
-     - A
    * - deadzone_dn
      - G(-10 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
@@ -182,7 +177,6 @@ cells from their schematics. The runs are named below the table.
      - 0.939
      - 0.998
      - extracted
-     - A
    * - deadzone_up_mismatch
      - deadzone_up in each of 40 fixed-seed mismatch samples
      - 0.75 to 1.25
@@ -190,7 +184,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - extracted
-     - A
    * - deadzone_dn_mismatch
      - deadzone_dn in each of 40 samples
      - 0.75 to 1.25
@@ -198,7 +191,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - extracted
-     - A
    * - offset
      - static phase offset, nominal devices, CPOUT at 0.55 V
      - -20 to 20 ps
@@ -206,7 +198,6 @@ cells from their schematics. The runs are named below the table.
      - 0.9
      - -6.0
      - extracted
-     - A
    * - gain_balance (project row)
      - UP gain minus DN gain over their mean, 50 to 200 ps
      - -5 to 5 %
@@ -214,7 +205,6 @@ cells from their schematics. The runs are named below the table.
      - 2.10
      - 1.26
      - extracted
-     - A
    * - mismatch
      - worst abs(Iup - Idn) over their mean, CPOUT 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
      - at most 6 %
@@ -222,7 +212,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - extracted
-     - A
    * - ripple
      - in-cycle peak-to-peak on VCTRL, inputs in phase
      - at most 3 mV
@@ -230,7 +219,6 @@ cells from their schematics. The runs are named below the table.
      - 0.37
      - 0.23
      - extracted
-     - A
    * - frequency
      - cycles of 120 with the right net sign, FB 1 % slow and fast
      - 120
@@ -238,7 +226,6 @@ cells from their schematics. The runs are named below the table.
      - 120, 120
      - 120, 120
      - extracted
-     - A
    * - slip_release (project row)
      - cycles of 12 with the right sign, slip edge at the reset release
      - 12
@@ -246,7 +233,6 @@ cells from their schematics. The runs are named below the table.
      - 12, 12
      - 12, 12
      - extracted
-     - A
    * - testmode
      - pad current at 0.55 V against the in-loop current, forced UP and DN, test inputs from the controller
      - -3 to 3 %
@@ -254,7 +240,6 @@ cells from their schematics. The runs are named below the table.
      - -0.10
      - -0.28
      - extracted core, mux schematic
-     - B
    * - power
      - supply power, inputs in phase, 40 MHz, IREF included
      - at most 500 uW
@@ -262,7 +247,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - extracted
-     - A
    * - ota_stability
      - phase margin of the dummy-node buffer with its load, idle, sourcing and sinking
      - at least 60 deg
@@ -270,7 +254,6 @@ cells from their schematics. The runs are named below the table.
      - 64.1
      - 63.9
      - schematic
-     - A
    * - startup
      - supply ramp to pump current within 2 % and DUMMY within 10 mV
      - at most 2 us
@@ -278,7 +261,6 @@ cells from their schematics. The runs are named below the table.
      - 0.19
      - 0.31
      - extracted
-     - A
    * - model
      - model against transistors, charge per cycle at +50 ps
      - -10 to 10 %
@@ -286,7 +268,6 @@ cells from their schematics. The runs are named below the table.
      - -0.37
      - -4.15
      - model and extracted
-     - C
    * - logic_bench
      - failed checks of the controller bench around the model
      - 0
@@ -294,7 +275,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - RTL and model
-     - D
    * - logic_reset
      - unknown controller outputs after reset, RTL and kit-mapped netlist
      - 0
@@ -302,7 +282,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - RTL and netlist
-     - D
    * - route
      - detailed-route and antenna violations, stock flow
      - 0
@@ -310,7 +289,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - routed controller
-     - E
    * - slack
      - worst setup and hold slack, slow and fast Liberty, 5 % derate
      - at least 0 ns
@@ -318,7 +296,6 @@ cells from their schematics. The runs are named below the table.
      -
      -
      - routed controller
-     - E
    * - core_function (enndz_core configuration)
      - kpd of the core alone, CPOUT at 0.55 V
      - 80 to 120 uA
@@ -326,7 +303,6 @@ cells from their schematics. The runs are named below the table.
      - 111.0
      - 108.8
      - extracted
-     - A
    * - deadzone_2ps_up (stretch)
      - G(+2 ps) over the mean G from +50 to +200 ps
      - 0.75 to 1.25
@@ -334,7 +310,6 @@ cells from their schematics. The runs are named below the table.
      - 1.058
      - 0.984
      - extracted
-     - A
    * - deadzone_2ps_dn (stretch)
      - G(-2 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
@@ -342,7 +317,6 @@ cells from their schematics. The runs are named below the table.
      - 0.833
      - 1.031
      - extracted
-     - A
    * - deadzone_1v0_up (stretch)
      - deadzone_up at VDD 1.0 V
      - 0.75 to 1.25
@@ -350,7 +324,6 @@ cells from their schematics. The runs are named below the table.
      - 1.053
      - 0.954
      - extracted
-     - A
    * - deadzone_1v0_dn (stretch)
      - deadzone_dn at VDD 1.0 V
      - 0.75 to 1.25
@@ -358,22 +331,14 @@ cells from their schematics. The runs are named below the table.
      - 1.006
      - 0.976
      - extracted
-     - A
 
-The runs that made these figures:
-
-- A: the CI run of commit 1d7c163 (``.ci/run`` on a clean clone). The circuits and these benches have
-  not changed since, and a signoff sim of the deadzone and mismatch benches at commit 6c3aeac gave the
-  same figures to every printed digit.
-- B: signoff sim of the testmode bench at commit 654732f, with the controller in Icarus through d_cosim.
-- C: signoff sim of the model bench at commit 70bca84.
-- D: signoff sim of the logic bench at commit d7a0887.
-- E: signoff sim of the flow bench at commit 8e6172b (126 cells, worst slack is hold at the fast corner).
+Every figure in the table comes from one run, the CI run of commit 34593d7 (``.ci/run`` on a clean
+clone, which calls ``make test``). The same figures were first made by signoff sim runs of the
+single benches, and they agree to every printed digit.
 
 signoff labels the rows of the main configuration "met on the schematic", although the netlists that it
-simulates hold the extracted core. Every row is met, and the main configuration still ends in SIGNOFF
-OPEN because of the open items listed at the end of this page. The 2 ps and 1.0 V rows are stretch
-goals and gate nothing.
+simulates hold the extracted core. Every row is met, and both configurations end in SIGNOFF PASS. The
+2 ps and 1.0 V rows are stretch goals and gate nothing.
 
 Typical curves
 --------------
@@ -551,7 +516,7 @@ extracted core with the OTA, and compares the model with a separate transistor r
      - -0.37
      - -4.15
 
-The parameters and errors are from the signoff sim of the model bench at commit 70bca84 (run C above).
+The parameters and errors are from the CI run of commit 34593d7.
 
 To use the model, instantiate enndz_pfdcp with these parameters, drive ref_clk, fb_clk, hold_up,
 hold_dn and fb_sel as the IP's pins, and read current (A into CPOUT) or charge (C). The parameters of
@@ -571,11 +536,20 @@ layout/enndz_core.py in KLayout's batch mode. The PFD sits above the pump in fou
 are mirror images about the vertical axis, with the switch drivers of each pair on the side of the pair
 that they drive. The pump's PMOS and NMOS source units form two common-centroid rows with the mirror's
 reference units at the centre and a dummy at each end, and the switch pairs sit on the axis so that
-CPOUT and DUMMY leave on wires of equal length. The CI run of commit 1d7c163 found no DRC error and an
+CPOUT and DUMMY leave on wires of equal length. The CI run of commit 34593d7 found no DRC error and an
 LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own measurement of LU.b and the
 wide-line spacing rules passed.
 
 Open items
 ----------
 
-OPEN_SECTION
+Every row of the specification is built and judged in CI. The items that stay open are budgets of the
+design plan that sit below the rows, and they are listed in signoff/pending, which CI prints.
+
+- The switch budgets are missed on the extracted core (switch-node excursions up to 93 mV against 50 mV,
+  gate edges up to 72 ps against 30 ps, pump current up to 19 percent from DC 100 ps after its edge
+  against 5 percent, overlap 588 ps at ss_cold against 350 ps). The dead-zone, offset and gain-balance
+  rows that these budgets serve are met.
+- The OTA draws 209 uA at tt against a budget of 160 uA, and its DC gain is 46.6 to 48.8 dB against
+  50 dB. The power row is met at 484.9 uW.
+- ACCURACY_TEXT

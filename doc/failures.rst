@@ -189,14 +189,15 @@ Restoring sense stages and per-gate drivers
    =========== ============================================================= ================================== =========
    attempt     change                                                        result                             taken
    =========== ============================================================= ================================== =========
-   7           restoring stages, symmetric reset gate, per-gate drivers with  tt: spo -45.7 ps, gain balance      no
-               skewed pre-inverters (1.5u against 6u)                        0.8 %, UPB falls 88 ps before UP
+   7           restoring stages, symmetric reset gate, per-gate drivers      tt: spo -45.7 ps, gain balance      no
+               with skewed pre-inverters (1.5u against 6u)                   0.8 %, UPB falls 88 ps before UP
                                                                              rises, PMOS switch node 169 mV
    8           balanced pre-inverters and drivers, both gates of a pair      tt / ss_cold / ff_hot: spo 9.8 /   no
                switching together                                            23.5 / -7.2 ps, gain balance 4.3 /
                                                                              0.8 / 7.2 %
    9           pre-inverters skewed towards the conducting level             tt: gain balance 11.1 %, skew 33   no
-                                                                             ps, the gate kicks no longer cancel
+                                                                             ps, the gate kicks no longer
+                                                                             cancel
    10          stronger pull-up in the PMOS-pair pre-inverters, larger       tt: gain balance 5.3 %, PMOS       no
                sense stages and reset gate                                   switch node 116 mV
    11          larger q inverter and pass gate on the UP side                tt: spo 54.6 ps, skew 79.6 ps      no
@@ -209,8 +210,8 @@ Restoring sense stages and per-gate drivers
    16          attempt 12 with the PMOS switch pair narrowed from 26 to 18   spo 0.8 / 6.7 / -16.6 ps, ratios   yes
                um, which cuts the edge charge at the UP edges                1.07 to 1.20, gain balance within
                                                                              2.4 %
-   17          NMOS-pair drivers at 8u/16u, which also lets the operating     spo 2.3 / 10.2 / -17.1 ps, ratios  yes
-               point at ss_cold converge in the loop bench                   0.99 to 1.13, gain balance within
+   17          NMOS-pair drivers at 8u/16u, which also lets the              spo 2.3 / 10.2 / -17.1 ps, ratios  yes
+               operating point at ss_cold converge in the loop bench         0.99 to 1.13, gain balance within
                                                                              2.3 %
    =========== ============================================================= ================================== =========
 
@@ -234,3 +235,42 @@ Offset of the drawn core at ss_cold
    2.1 percent. The offset at ss_cold moves about 1 ps per percent of the q inverter's width. The
    overlap at ss_cold stays at about 590 ps, because the q inverter does not sit in the reset loop.
 
+
+Model, test controller and flow
+-------------------------------
+
+Controller busy before the holds were released
+   The controller's bench found busy low half a period before both holds were released at the end of a
+   test, so a tester that started the next test on busy could do so with the holds still asserted.
+   busy is now high from start until the holds are released, and during reset.
+
+Unknown outputs that Icarus 13 reported for known bits
+   $isunknown of a concatenation of known bits returned true, so the first reset test counted every
+   sample as unknown. The test now uses a reduction XOR compared with x. The kit's cell models also
+   stop Icarus with their ifnone paths, so the gate-level reset test simulates a copy of them without
+   those lines and with -gspecify, which keeps the delayed signals of the timing checks connected.
+
+Testmode bench at 262 s with the controller in it
+   ngspice lowers trtol to 1 for a deck with XSPICE devices, so the whole analog part ran at many more
+   time points. The deck sets xtrtol to 7 again, and the controller in that bench counts 8 cycles, which
+   brings the bench to about 150 s at tt. Forced currents settle within 0.2 percent after the second
+   cycle, so the last four cycles of eight are averaged.
+
+A missing controller file hung ngspice
+   With no compiled controller d_cosim waited for Icarus for ever. The deck now checks the file before
+   the run and quits with an error.
+
+Planted OTA fault that gave no figure
+   The first planted fault for the model bench (the mirror-branch input device at the size of the fold
+   device) moved Q(0) from -0.55 to +3.08 fC at tt, but the startup measurement then stopped with an
+   error instead of a failing figure, which the faults check does not count as a catch. The planted fault
+   is now the OTA's subcircuit line with its inputs exchanged, which the function row fails with kpd of
+   130 to 195 uA. No slip of a schematic block was found that moves the model row itself past 10 percent,
+   because the model takes Q(0) and the gains from the same faulty circuit.
+
+Stock flow settings
+   The platform's Liberty files are an older revision than the kit's, so the flow is given the kit's
+   files and repairs against what the timing script reads. The platform places fill after detailed
+   routing, where its DRC report never sees it, so fill is placed just before detailed routing. The
+   platform's routing tracks swap the x and y pitches, so the tracks follow the technology LEF (0.48 um
+   in x, 0.42 um in y on Metal1 to Metal5).

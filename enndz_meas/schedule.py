@@ -23,7 +23,9 @@ FREQUENCY_START = {"slow": 152.5e-12, "fast": -150e-12}
 # slip bench: the edge at the reset release falls in the seventh of these windows
 SLIP_CYCLES = 12
 
-RIPPLE_CYCLES = 24
+# ripple and power from the last 8 of 12 cycles; cycles 5 to 12 of a 24-cycle run read the same ripple
+# and power as cycles 17 to 24, to the printed digit, at tt, ss_cold and ff_hot
+RIPPLE_CYCLES = 12
 RIPPLE_MEASURED = 8
 
 # forced-state ramps of the output, each preceded by a settling time

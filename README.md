@@ -27,15 +27,14 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit 1d7c163 on a
+The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit 34593d7 on a
 clean clone. Every bench that holds the core simulated enndz_core from its extracted netlist
 (capacitance only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit
 cells from their schematics. signoff's table for signoff/enndz.toml labels these rows "met on the
 schematic", although the netlists that it simulated hold the extracted core. Corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives), and where a
 bench runs twice at a corner (feedback 1 percent slow / fast) both values are given. The run printed
-SIGNOFF OPEN for signoff/enndz.toml, where every failed row is listed in signoff/pending, and SIGNOFF
-PASS for signoff/enndz_core.toml. The main configuration is not signed off.
+SIGNOFF PASS for signoff/enndz.toml and for signoff/enndz_core.toml, with every planted fault caught.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -52,20 +51,28 @@ PASS for signoff/enndz_core.toml. The main configuration is not signed off.
 | ripple | at most 3 mV | 0.38 | 0.37 | 0.23 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
 | slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
-| testmode | -3 to 3 % | -0.19 | -0.07 | -0.22 |
+| testmode, test inputs from the controller | -3 to 3 % | -0.25 | -0.10 | -0.28 |
 | power | at most 500 uW | 484.9 | | |
 | ota_stability | at least 60 deg | 64.2 | 64.1 | 63.9 |
 | startup | at most 2 us | 0.26 | 0.19 | 0.31 |
+| model, model against transistors at +50 ps | -10 to 10 % | -2.58 | -0.37 | -4.15 |
+| logic_bench, failed checks of the controller bench | 0 | 0 of 119 | | |
+| logic_reset, unknown outputs after reset (RTL and kit-mapped netlist) | 0 | 0 of 376 samples | | |
+| route, violations of the routed controller | 0 | 0 | | |
+| slack, worst of setup and hold at the slow and fast corners, 5 % derate | at least 0 ns | 0.097 | | |
 | core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 108.2 | 111.0 | 108.8 |
 | deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.944 | 1.058 | 0.984 |
 | deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.984 | 0.833 | 1.031 |
 | deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.965 | 1.053 | 0.954 |
 | deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.962 | 1.006 | 0.976 |
 
-The model, the test controller and its flow are not built, so their rows (model, logic_bench,
-logic_reset, route, slack) have no figure. At ss_cold the deadzone, frequency and slip benches reached
+The model row compares the real-number model, with parameters from block simulations of the extracted
+core at the same corner, against a transistor run. logic_bench and logic_reset run the controller and
+the model in Icarus, and route and slack come from the controller's run through the stock OpenROAD
+flow; these four are judged once, at tt. At ss_cold the deadzone, frequency and slip benches reached
 their operating point only through ngspice's transient fallback, which signoff notes; the PFD state is
-set by a reset at the start of every bench.
+set by a reset at the start of every bench. The datasheet (doc/datasheet.rst) gives every row with its
+condition and the curves of the main figures.
 
 The deadzone bench also prints the plan's budgets at the switches. On the extracted core:
 
@@ -80,8 +87,8 @@ The deadzone bench also prints the plan's budgets at the switches. On the extrac
 | UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 104.9 / 102.8 uA | 107.0 / 105.7 uA |
 | DUMMY minus CPOUT between pulses | 3 mV | -0.53 | -0.49 | -0.64 |
 
-In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 118 to 177 mV
-in the testmode bench, and leaving a test moves VCTRL by -1.1 to -2.5 mV.
+In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 117 to 176 mV
+in the testmode bench, and leaving a test moves VCTRL by -1.0 to -2.4 mV.
 
 The deadzone deck runs at reltol = 1e-5. `make accuracy` (on the schematic, before the drawn core)
 reran it with every tolerance and the time step ten times tighter: Q moved by at most 0.032 fC at 0
@@ -111,6 +118,21 @@ from gmin stepping. That case stays as the row function_ss_high_supply.
 The core is the only drawn block. Every bench that holds it simulates its extracted netlist (capacitance
 only), and the OTA, filter and mux are simulated from their schematics with estimated wire loads at the
 level that owns each net.
+
+## Model and test controller
+
+| part | file | contents |
+|---|---|---|
+| enndz_pfdcp | model/enndz_pfdcp.sv | real-number model: flip-flops with keepers, reset after the overlap, Q(0) over the overlap, the gain of each sign for the first 200 ps of a lone pulse and then the forced-state current |
+| enndz_loop | model/enndz_loop.sv | the synthesizer loop around the model, with the specification's filter solved exactly, a VCO at 2.4 GHz with an assumed 500 MHz/V and the divide by 60 |
+| enndz_ctrl | rtl/enndz_ctrl.sv | test controller clocked by REF: mode word of two function bits and a route bit, start, 64-cycle count, holds asserted on a rising edge and released on a falling one |
+
+The model and its sweeps are described in doc/model.rst, and the controller's sequence in the
+datasheet. The controller goes through the kit's stock OpenROAD flow with flow/run.sh (flow/config.mk,
+flow/enndz_ctrl.sdc), with CORNERS = slow fast and the kit's own Liberty. Its timing is judged by
+flow/timing.tcl with one corner loaded at a time and a 5 percent derate on cells and wires. The kit's
+extraction rules for the flow hold one nominal RC model, so both corners are timed on the same SPEF and
+there are no separate maximum and minimum RC corners.
 
 ## Layout
 
@@ -152,10 +174,11 @@ around the change of TEST, and the holds are released on a falling REF edge.
 
 ## Using the project
 
-The project needs ngspice 45, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with `venv`,
-and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS is
-signed off. The make targets do all the set-up on a fresh machine (a Python environment with numpy,
-pytest and the klayout module in build/venv).
+The project needs ngspice 45 (with XSPICE and d_cosim), KLayout, Icarus Verilog 13, Yosys with
+read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+`venv`, and the `signoff` command, which is the project's sign-off. Only a run that ends in SIGNOFF PASS
+is signed off. The make targets do all the set-up on a fresh machine (a Python environment with numpy,
+pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 
 | command | what it does |
 |---|---|
@@ -165,6 +188,12 @@ pytest and the klayout module in build/venv).
 | `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/, then the open items |
 | `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances and time step ten times tighter (outside CI) |
 | `make crossings` | each block's shortest benches at the crossings of the supply, temperature and passive ranges (outside CI) |
+| `make cosim` | compiles the controller for the testmode bench (build/cosim), which `make test` does first |
+| `make logic` | the controller bench around the model and the reset tests, as the logic bench runs them |
+| `make flow` | the controller through the stock OpenROAD flow (build/flow), with its route and slack figures |
+| `make model-curve` | charge against phase from -T to +T on the model at each corner (build/model_curve.csv, outside CI) |
+| `make model-loop` | the loop's answer to a frequency step on the model (build/model_loop*.csv, outside CI) |
+| `make plots` | the datasheet's curves in doc/ from a run of the deadzone and mismatch benches (outside CI) |
 
 `signoff sim signoff/enndz.toml BENCH --corner tt` runs one bench while designing.
 `python3 -m enndz_meas.stimuli` rewrites the generated source files in benches/stimuli/.
@@ -187,32 +216,54 @@ phase halves the run against the two of the plan.
 | ripple | enndz, inputs in phase, filter from 0.55 V, pad at VSS through the kit's analog pad | in-cycle peak-to-peak on VCTRL, supply power with IREF |
 | frequency | enndz_core and OTA, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
 | slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
-| testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V | pad against in-loop current, forced UP and DN, charge on leaving the test |
+| testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V, test inputs from the controller in Icarus through d_cosim, bridges and sg13g2_buf_1 | pad against in-loop current, forced UP and DN in loop UP, loop DN, pad UP and pad DN tests read from the test pins, charge on leaving the last test |
 | ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC | phase margin and DC gain idle, sourcing and sinking 100 uA |
 | core | enndz_core alone (its own configuration) with the OTA, CPOUT held at 0.55 V, phases 0 and +-100 ps | kpd from the CPOUT current |
 | startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
+| noise | pump and bias schematics with both sources steered into CPOUT, OTA, .noise | current noise density at 10 kHz and 1 MHz, an estimate for the clocked circuit |
+| model (command) | block runs of enndz_core and the OTA (zero phase and +-50 to +-200 ps, forced states at 0.55 V), the model in Icarus, a separate transistor run at +50 ps | model parameters, charge_error_pct |
+| logic (command) | controller and model in Icarus, reset tests on the RTL and on the netlist mapped to the kit's cells | failures, reset_unknowns |
+| flow (command) | the controller through the stock OpenROAD flow, then OpenSTA at the slow and fast corners | route_violations, slack_ns |
 
-Each run's time at tt on the extracted core, from the CI run of commit 1d7c163 with eight runs at a
-time on eight cores (so close to its CPU time), and the runs that CI makes:
+The testmode bench compiles the controller with a count of 8 in place of 64 (benches/enndz_ctrl_cosim.sv),
+so each forced state lasts 8 periods and the bench stays within its CI time. The sequence on the pins is
+otherwise the controller's own, and the 64-cycle count is judged by the logic bench.
+
+Each run's wall time at tt in the CI run of commit 34593d7, where runs share the eight cores (so close to
+their CPU time), and the runs that CI makes:
 
 | bench | seconds a run at tt | runs in CI |
 |---|---|---|
-| deadzone | 133 (116 at 1.0 V, 139 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
-| frequency | 530 and 531 | 6 |
-| mismatch | 21 a sample on average | 40 |
-| testmode | 134 | 3 |
-| ripple | 103 | 3, and 3 more for the planted fault |
-| slip | 76 and 79 | 6 |
-| loop | 38 | 4 |
-| core (enndz_core configuration) | 36 | 3 |
+| deadzone | 121 (123 at 1.0 V, 126 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
+| frequency | 656 and 643 | 6 |
+| mismatch | 18 a sample on average | 40 |
+| testmode | 195 | 3 |
+| model (command, three decks at once) | 113 wall, 145 CPU | 3 |
+| ripple | 108 | 3, and 3 more for the planted fault |
+| slip | 87 and 92 | 6 |
+| flow (command, two cores) | 63 | 1 |
+| loop | 35 | 4, and 3 more for the planted fault |
+| core (enndz_core configuration) | 39 | 3 |
 | startup | 18 | 3 |
-| ota_loop | 3 | 3 |
+| ota_loop | 2 | 3 |
+| logic (command) | 1 | 1, and 1 more for the planted fault |
+| noise | 2 | none (no row uses it; run with signoff sim) |
 
-The whole CI run took 27 min 57 s of wall time and 202 CPU minutes.
+The whole CI run took CI_WALL of wall time.
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
 on synthetic pulse trains of known charge and on truncated and garbled raw files (`tests/`).
+
+The faults check of `signoff run` plants each of these patches in a copy of the project and requires
+the named item to fail there. Each patch begins by saying that it is a deliberate test bug.
+
+| patch | slip | caught by |
+|---|---|---|
+| tests/faults/filter_shunt_on_zero.patch | the loop filter's ripple shunt capacitors tied to the zero node in place of VCTRL | ripple row |
+| tests/faults/ota_inputs_exchanged.patch | INN listed before INP in the OTA's subcircuit line, so the dummy-node buffer has positive feedback; it also moves the model bench's figures (gain_up 104.4 to 259.4 uA and Q(0) -0.55 to +192 fC at tt) | function row |
+| tests/faults/layout_swapped_gate_wires.patch | the PMOS switch pair's gate wires exchanged in the layout script | LVS of the enndz_core configuration |
+| tests/faults/ctrl_count_63.patch | the controller ends a test one cycle early, after 63 periods or pulses | logic_bench row |
 
 Open items, rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 The review of the plan and the test or run that covers each fault are kept in the Design review
