@@ -185,7 +185,7 @@ pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 | `make loop` | the main job: the loop bench at tt, which prints kpd |
 | `make gds` | draws build/gds/enndz_core.gds |
 | `make png` | draws doc/enndz_core.png from the GDS |
-| `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/, then the open items |
+| `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/ side by side, then the open items |
 | `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances and time step ten times tighter (outside CI) |
 | `make crossings` | each block's shortest benches at the crossings of the supply, temperature and passive ranges (outside CI) |
 | `make cosim` | compiles the controller for the testmode bench (build/cosim), which `make test` does first |
