@@ -552,4 +552,7 @@ design plan that sit below the rows, and they are listed in signoff/pending, whi
   rows that these budgets serve are met.
 - The OTA draws 209 uA at tt against a budget of 160 uA, and its DC gain is 46.6 to 48.8 dB against
   50 dB. The power row is met at 484.9 uW.
-- ACCURACY_TEXT
+- The deadzone deck, rerun with every tolerance and the time step ten times tighter on the extracted
+  core, moves Q by 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold against the 0.05 fC of the plan
+  (at most 0.024 fC at tt and ff_hot). The ratios at ss_cold would read about 0.96 in place of 1.035
+  (UP) and 0.939 (DN), inside the specification's 0.75 to 1.25.

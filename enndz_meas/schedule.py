@@ -13,7 +13,9 @@ LOOP_PHASES = [phase for phase in LOOP_POINTS for _ in range(2)]
 
 DEADZONE_POINTS = [0, 2e-12, -2e-12, 10e-12, -10e-12, 50e-12, -50e-12, 100e-12, -100e-12,
                    150e-12, -150e-12, 200e-12, -200e-12]
-DEADZONE_SETTLE = 2
+# one settling window: the second and third zero-phase windows after the reset read within 0.01 fC of
+# each other at every corner, at 1.0 V and in mismatch samples (CI run of 34593d7)
+DEADZONE_SETTLE = 1
 # one window a phase: a second window of the same phase read within 0.01 fC of the first up to 10 ps,
 # and within 0.04 fC up to 200 ps, at tt, ss_cold and ff_hot
 DEADZONE_PHASES = [0] * DEADZONE_SETTLE + DEADZONE_POINTS

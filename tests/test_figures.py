@@ -287,9 +287,9 @@ def test_recovery_time_first_return_and_settled():
 
 
 def test_deadzone_offset_comes_from_the_zero_phase_window():
-    # a charge left over in the second settling window must not enter Q(0)
+    # a charge left over in the last settling window must not enter Q(0)
     time, ref, current = train(s.DEADZONE_PHASES)
-    settle = s.ref_edge(1)
+    settle = s.ref_edge(s.DEADZONE_SETTLE - 1)
     current = current + 100e-6 * ((time >= settle + 1e-9) & (time < settle + 1.01e-9))
     flat = np.full_like(time, 0.55)
     result = figures.deadzone_figures(time, ref, current, flat, flat)

@@ -90,10 +90,15 @@ The deadzone bench also prints the plan's budgets at the switches. On the extrac
 In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 117 to 176 mV
 in the testmode bench, and leaving a test moves VCTRL by -1.0 to -2.4 mV.
 
-The deadzone deck runs at reltol = 1e-5. `make accuracy` (on the schematic, before the drawn core)
-reran it with every tolerance and the time step ten times tighter: Q moved by at most 0.032 fC at 0
-and +-10 ps (limit 0.05 fC), and by 0.015 fC at -2 ps (ss_cold) and 0.011 fC at +2 ps (ff_hot), over
-the 0.01 fC of the stretch rows.
+The deadzone deck runs at reltol = 1e-5. `make accuracy` reruns its 0, +-2 and +-10 ps windows with
+every tolerance and the time step ten times tighter, where the plan asks that Q move by less than
+0.05 fC (0.01 fC at 2 ps). On the schematic, before the drawn core, Q moved at most 0.032 fC at 0 and
++-10 ps. On the extracted core (the deadzone runs of the CI run of commit 34593d7) Q moved at most
+0.024 fC at tt and ff_hot, but 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold, and 0.005 to
+0.094 fC at the 2 ps points. At ss_cold the tighter run would read ratio_up at about 0.96 in place of
+1.035 and ratio_dn at about 0.96 in place of 0.939, so the rows keep their margin, but the plan's
+accuracy is not reached there. The tight deck takes five to six times the CPU, which CI cannot carry for
+the 40 mismatch samples, and the miss stands in signoff/pending.
 
 `make crossings` ran each block's short benches on the schematic, with the earlier OTA and the PFD before its last resize, at ss with
 1.32 V and -40 C, ff with 1.08 V and 85 C, ff devices with wcs passives and ss devices with bcs
@@ -203,7 +208,7 @@ pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 Each bench is a plain ngspice deck under benches/. Decks that need charge write a raw file, and the
 measurement package (enndz_meas) integrates the pump current over windows centred on each REF edge at
 the IP, from half a period before the edge to half a period after it. Q(phi) is the net charge into
-CPOUT in one window. The deadzone bench starts with two settling windows at zero phase and then gives
+CPOUT in one window. The deadzone bench starts with one settling window at zero phase and then gives
 each phase one window. A second window of the same phase read within 0.01 fC of the first up to 10 ps
 and within 0.04 fC up to 200 ps at tt, ss_cold and ff_hot (schematic, reltol = 1e-5), so one window a
 phase halves the run against the two of the plan.
@@ -265,7 +270,8 @@ the named item to fail there. Each patch begins by saying that it is a deliberat
 | tests/faults/layout_swapped_gate_wires.patch | the PMOS switch pair's gate wires exchanged in the layout script | LVS of the enndz_core configuration |
 | tests/faults/ctrl_count_63.patch | the controller ends a test one cycle early, after 63 periods or pulses | logic_bench row |
 
-Open items, rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
-The review of the plan and the test or run that covers each fault are kept in the Design review
-document, and the design failures met on the way, with the attempts on the open rows, in Design
-failures (both under doc/).
+Every row of the specification is built and met. The budgets of the plan that are still missed, and the
+deadzone deck's accuracy at ss_cold, are listed in signoff/pending, which CI prints. The review of the
+plan and the test or run that covers each fault are kept in the Design review document, the design
+failures met on the way, with the attempts on the missed budgets, in Design failures, the model in
+Real-number model, and the IP's reference manual in the Datasheet (all under doc/).
