@@ -166,16 +166,16 @@ cells from their schematics. The runs are named below the table.
    * - deadzone_up
      - G(+10 ps) over the mean G from +50 to +200 ps, CPOUT at 0.55 V
      - 0.75 to 1.25
-     - 0.977
+     - 0.978
      - 1.035
      - 0.977
      - extracted
    * - deadzone_dn
      - G(-10 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
-     - 0.950
+     - 0.959
      - 0.939
-     - 0.998
+     - 1.002
      - extracted
    * - deadzone_up_mismatch
      - deadzone_up in each of 40 fixed-seed mismatch samples
@@ -187,23 +187,23 @@ cells from their schematics. The runs are named below the table.
    * - deadzone_dn_mismatch
      - deadzone_dn in each of 40 samples
      - 0.75 to 1.25
-     - 0.924 to 1.045
+     - 0.924 to 1.042
      -
      -
      - extracted
    * - offset
      - static phase offset, nominal devices, CPOUT at 0.55 V
      - -20 to 20 ps
-     - 5.2
+     - 5.3
      - 0.9
      - -6.0
      - extracted
    * - gain_balance (project row)
      - UP gain minus DN gain over their mean, 50 to 200 ps
      - -5 to 5 %
-     - 0.66
-     - 2.10
-     - 1.26
+     - 0.67
+     - 2.11
+     - 1.21
      - extracted
    * - mismatch
      - worst abs(Iup - Idn) over their mean, CPOUT 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
@@ -264,9 +264,9 @@ cells from their schematics. The runs are named below the table.
    * - model
      - model against transistors, charge per cycle at +50 ps
      - -10 to 10 %
-     - -2.58
-     - -0.37
-     - -4.15
+     - -2.74
+     - -0.20
+     - -4.17
      - model and extracted
    * - logic_bench
      - failed checks of the controller bench around the model
@@ -306,33 +306,33 @@ cells from their schematics. The runs are named below the table.
    * - deadzone_2ps_up (stretch)
      - G(+2 ps) over the mean G from +50 to +200 ps
      - 0.75 to 1.25
-     - 0.944
-     - 1.058
-     - 0.984
+     - 0.962
+     - 1.068
+     - 0.976
      - extracted
    * - deadzone_2ps_dn (stretch)
      - G(-2 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
-     - 0.984
-     - 0.833
-     - 1.031
+     - 0.965
+     - 0.834
+     - 1.034
      - extracted
    * - deadzone_1v0_up (stretch)
      - deadzone_up at VDD 1.0 V
      - 0.75 to 1.25
-     - 0.965
-     - 1.053
-     - 0.954
+     - 0.974
+     - 1.060
+     - 0.962
      - extracted
    * - deadzone_1v0_dn (stretch)
      - deadzone_dn at VDD 1.0 V
      - 0.75 to 1.25
-     - 0.962
-     - 1.006
-     - 0.976
+     - 0.955
+     - 1.000
+     - 0.968
      - extracted
 
-Every figure in the table comes from one run, the CI run of commit 34593d7 (``.ci/run`` on a clean
+Every figure in the table comes from one run, the CI run of commit ca762ca (``.ci/run`` on a clean
 clone, which calls ``make test``). The same figures were first made by signoff sim runs of the
 single benches, and they agree to every printed digit.
 
@@ -484,15 +484,15 @@ extracted core with the OTA, and compares the model with a separate transistor r
      - ss_cold
      - ff_hot
    * - GAIN_UP (uA)
-     - 104.41
-     - 104.71
-     - 107.00
+     - 104.35
+     - 104.89
+     - 106.97
    * - GAIN_DN (uA)
-     - 103.72
-     - 102.78
-     - 105.70
+     - 103.68
+     - 102.79
+     - 105.71
    * - Q_ZERO (fC)
-     - -0.545
+     - -0.549
      - -0.098
      - +0.641
    * - I_UP (uA)
@@ -508,15 +508,15 @@ extracted core with the OTA, and compares the model with a separate transistor r
      - 588.3
      - 253.4
    * - charge at +50 ps, model / transistors (fC)
-     - 4.675 / 4.799
-     - 5.138 / 5.157
-     - 5.991 / 6.250
+     - 4.668 / 4.800
+     - 5.147 / 5.157
+     - 5.990 / 6.250
    * - charge_error_pct
-     - -2.58
-     - -0.37
-     - -4.15
+     - -2.74
+     - -0.20
+     - -4.17
 
-The parameters and errors are from the CI run of commit 34593d7.
+The parameters and errors are from the CI run of commit ca762ca.
 
 To use the model, instantiate enndz_pfdcp with these parameters, drive ref_clk, fb_clk, hold_up,
 hold_dn and fb_sel as the IP's pins, and read current (A into CPOUT) or charge (C). The parameters of
@@ -536,7 +536,7 @@ layout/enndz_core.py in KLayout's batch mode. The PFD sits above the pump in fou
 are mirror images about the vertical axis, with the switch drivers of each pair on the side of the pair
 that they drive. The pump's PMOS and NMOS source units form two common-centroid rows with the mirror's
 reference units at the centre and a dummy at each end, and the switch pairs sit on the axis so that
-CPOUT and DUMMY leave on wires of equal length. The CI run of commit 34593d7 found no DRC error and an
+CPOUT and DUMMY leave on wires of equal length. The CI run of commit ca762ca found no DRC error and an
 LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own measurement of LU.b and the
 wide-line spacing rules passed.
 

@@ -27,7 +27,7 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit 34593d7 on a
+The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit ca762ca on a
 clean clone. Every bench that holds the core simulated enndz_core from its extracted netlist
 (capacitance only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit
 cells from their schematics. signoff's table for signoff/enndz.toml labels these rows "met on the
@@ -41,12 +41,12 @@ SIGNOFF PASS for signoff/enndz.toml and for signoff/enndz_core.toml, with every 
 | function_tt, kpd | 90 to 110 uA | 95.9 | | |
 | function, kpd | 80 to 120 uA | 95.9 | 99.9 | 96.0 |
 | function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 95.3 | |
-| deadzone_up | 0.75 to 1.25 | 0.977 | 1.035 | 0.977 |
-| deadzone_dn | 0.75 to 1.25 | 0.950 | 0.939 | 0.998 |
+| deadzone_up | 0.75 to 1.25 | 0.978 | 1.035 | 0.977 |
+| deadzone_dn | 0.75 to 1.25 | 0.959 | 0.939 | 1.002 |
 | deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.931 to 1.044 | | |
-| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.924 to 1.045 | | |
-| offset | -20 to 20 ps | 5.2 | 0.9 | -6.0 |
-| gain_balance (own row) | -5 to 5 % | 0.66 | 2.10 | 1.26 |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.924 to 1.042 | | |
+| offset | -20 to 20 ps | 5.3 | 0.9 | -6.0 |
+| gain_balance (own row) | -5 to 5 % | 0.67 | 2.11 | 1.21 |
 | mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.29 (40 samples) | | |
 | ripple | at most 3 mV | 0.38 | 0.37 | 0.23 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
@@ -55,16 +55,16 @@ SIGNOFF PASS for signoff/enndz.toml and for signoff/enndz_core.toml, with every 
 | power | at most 500 uW | 484.9 | | |
 | ota_stability | at least 60 deg | 64.2 | 64.1 | 63.9 |
 | startup | at most 2 us | 0.26 | 0.19 | 0.31 |
-| model, model against transistors at +50 ps | -10 to 10 % | -2.58 | -0.37 | -4.15 |
+| model, model against transistors at +50 ps | -10 to 10 % | -2.74 | -0.20 | -4.17 |
 | logic_bench, failed checks of the controller bench | 0 | 0 of 119 | | |
 | logic_reset, unknown outputs after reset (RTL and kit-mapped netlist) | 0 | 0 of 376 samples | | |
 | route, violations of the routed controller | 0 | 0 | | |
 | slack, worst of setup and hold at the slow and fast corners, 5 % derate | at least 0 ns | 0.097 | | |
 | core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 108.2 | 111.0 | 108.8 |
-| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.944 | 1.058 | 0.984 |
-| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.984 | 0.833 | 1.031 |
-| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.965 | 1.053 | 0.954 |
-| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.962 | 1.006 | 0.976 |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.962 | 1.068 | 0.976 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.965 | 0.834 | 1.034 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.974 | 1.060 | 0.962 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.955 | 1.000 | 0.968 |
 
 The model row compares the real-number model, with parameters from block simulations of the extracted
 core at the same corner, against a transistor run. logic_bench and logic_reset run the controller and
@@ -84,7 +84,7 @@ The deadzone bench also prints the plan's budgets at the switches. On the extrac
 | overlap at the switch gates | at most 350 ps at ss_cold | 366 | 588 | 253 |
 | UP against DN pulse end over 2 to 200 ps | 5 ps | 5.8 | 3.3 | 9.8 |
 | UP against DN path skew | 5 ps | 2.7 | 9.9 | -0.3 |
-| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 104.9 / 102.8 uA | 107.0 / 105.7 uA |
+| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 105.0 / 102.8 uA | 107.0 / 105.7 uA |
 | DUMMY minus CPOUT between pulses | 3 mV | -0.53 | -0.49 | -0.64 |
 
 In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 117 to 176 mV
@@ -93,7 +93,8 @@ in the testmode bench, and leaving a test moves VCTRL by -1.0 to -2.4 mV.
 The deadzone deck runs at reltol = 1e-5. `make accuracy` reruns its 0, +-2 and +-10 ps windows with
 every tolerance and the time step ten times tighter, where the plan asks that Q move by less than
 0.05 fC (0.01 fC at 2 ps). On the schematic, before the drawn core, Q moved at most 0.032 fC at 0 and
-+-10 ps. On the extracted core (the deadzone runs of the CI run of commit 34593d7) Q moved at most
++-10 ps. On the extracted core (the deadzone runs of the CI run of commit 34593d7, with two settling
+windows) Q moved at most
 0.024 fC at tt and ff_hot, but 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold, and 0.005 to
 0.094 fC at the 2 ps points. At ss_cold the tighter run would read ratio_up at about 0.96 in place of
 1.035 and ratio_dn at about 0.96 in place of 0.939, so the rows keep their margin, but the plan's
@@ -234,27 +235,30 @@ The testmode bench compiles the controller with a count of 8 in place of 64 (ben
 so each forced state lasts 8 periods and the bench stays within its CI time. The sequence on the pins is
 otherwise the controller's own, and the 64-cycle count is judged by the logic bench.
 
-Each run's wall time at tt in the CI run of commit 34593d7, where runs share the eight cores (so close to
+Each run's wall time at tt in the CI run of commit ca762ca, where runs share the eight cores (so close to
 their CPU time), and the runs that CI makes:
 
 | bench | seconds a run at tt | runs in CI |
 |---|---|---|
-| deadzone | 121 (123 at 1.0 V, 126 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
-| frequency | 656 and 643 | 6 |
-| mismatch | 18 a sample on average | 40 |
-| testmode | 195 | 3 |
-| model (command, three decks at once) | 113 wall, 145 CPU | 3 |
-| ripple | 108 | 3, and 3 more for the planted fault |
-| slip | 87 and 92 | 6 |
-| flow (command, two cores) | 63 | 1 |
-| loop | 35 | 4, and 3 more for the planted fault |
-| core (enndz_core configuration) | 39 | 3 |
-| startup | 18 | 3 |
+| deadzone | 145 (131 at 1.0 V, 134 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
+| frequency | 641 and 640 | 6 |
+| mismatch | 20 a sample on average | 40 |
+| testmode | 174 | 3 |
+| model (command, three decks at once) | 109 wall, 166 CPU | 3 |
+| ripple | 60 | 3, and 3 more for the planted fault |
+| slip | 99 and 95 | 6 |
+| flow (command, two cores) | 72 | 1 |
+| loop | 59 | 4, and 3 more for the planted fault |
+| core (enndz_core configuration) | 49 | 3 |
+| startup | 22 | 3 |
 | ota_loop | 2 | 3 |
-| logic (command) | 1 | 1, and 1 more for the planted fault |
-| noise | 2 | none (no row uses it; run with signoff sim) |
+| logic (command) | under 1 | 1, and 1 more for the planted fault |
+| noise | 2 (signoff sim) | none, as no row uses it |
 
-The whole CI run took CI_WALL of wall time.
+The whole CI run took 29 min 43 s of wall time (the spec check of signoff/enndz.toml 1644 s, its faults
+check 113 s). The run of commit 34593d7, with the two configurations run one after the other, a ripple
+bench of 24 cycles and two settling windows in the deadzone deck, took 31 min 34 s. The time of the same
+runs varies by up to 20 percent from one CI run to the next on this machine.
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
