@@ -333,8 +333,8 @@ cells from their schematics. The runs are named below the table.
      - extracted
 
 Every figure in the table comes from one run, the CI run of commit ca762ca (``.ci/run`` on a clean
-clone, which calls ``make test``). The same figures were first made by signoff sim runs of the
-single benches, and they agree to every printed digit.
+clone, which calls ``make test``). Signoff sim runs of single benches on the same sources,
+made before it, gave the same figures wherever they were run.
 
 signoff labels the rows of the main configuration "met on the schematic", although the netlists that it
 simulates hold the extracted core. Every row is met, and both configurations end in SIGNOFF PASS. The
