@@ -35,8 +35,13 @@ module enndz_pfdcp #(
     return 0.0;
   endfunction
 
+  // charge is brought up to date only at the model's own events, so readers between them call this
+  function automatic real charge_now();
+    return charge + current * ($realtime - last_update) * 1e-12;
+  endfunction
+
   task automatic update();
-    charge = charge + current * ($realtime - last_update) * 1e-12;
+    charge = charge_now();
     last_update = $realtime;
     lone = {dn && !up, up && !dn};
     if (lone != lone_before && lone != 2'b00) begin

@@ -44,11 +44,6 @@ module tb #(
   real base, phase;
   event start;
 
-  // the model adds charge only at its own events, so the part since the last one is added here
-  function automatic real charge_now();
-    return dut.charge + dut.current * ($realtime - dut.last_update) * 1e-12;
-  endfunction
-
   // clocks of one point
   always @(start) begin
     #(base - $realtime);
@@ -92,9 +87,9 @@ module tb #(
 
       // last of CYCLES windows, each centred on a REF edge
       #(base + (CYCLES - 1.5) * PERIOD - $realtime);
-      first = charge_now();
+      first = dut.charge_now();
       #(PERIOD);
-      last = charge_now();
+      last = dut.charge_now();
       $display("point %.6f %.12e", phase, last - first);
 
       #(base + (phase > 0 ? phase : 0.0) + (CYCLES + 1) * PERIOD - $realtime);

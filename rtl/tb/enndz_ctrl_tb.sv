@@ -57,21 +57,26 @@ module enndz_ctrl_tb;
     end
   endtask
 
+  function automatic bit idle();
+    return !test && !hold_up && !hold_dn && !fb_sel && !busy;
+  endfunction
+
+  function automatic bit in_reset();
+    return hold_up && hold_dn && !test && !fb_sel && busy;
+  endfunction
+
   // test mux: CPOUT charge goes to the pad while TEST is high, else to the loop filter
   real pad_charge = 0.0, loop_charge = 0.0, routed = 0.0;
-  function automatic real charge_now();
-    return pump.charge + pump.current * ($realtime - pump.last_update) * 1e-12;
-  endfunction
   always @(test) begin
-    if (test) loop_charge += charge_now() - routed;
-    else pad_charge += charge_now() - routed;
-    routed = charge_now();
+    if (test) loop_charge += pump.charge_now() - routed;
+    else pad_charge += pump.charge_now() - routed;
+    routed = pump.charge_now();
   end
   function automatic real pad_total();
-    return test ? pad_charge + charge_now() - routed : pad_charge;
+    return test ? pad_charge + pump.charge_now() - routed : pad_charge;
   endfunction
   function automatic real loop_total();
-    return test ? loop_charge : loop_charge + charge_now() - routed;
+    return test ? loop_charge : loop_charge + pump.charge_now() - routed;
   endfunction
 
   // hold releases only just after a falling REF edge
@@ -114,7 +119,7 @@ module enndz_ctrl_tb;
     bit overlap = function_bits == OVERLAP;
     string name = $sformatf("mode %0d route %0d", function_bits, route_pad);
 
-    check(!test && !hold_up && !hold_dn && !fb_sel && !busy, {name, ": not idle before the test"});
+    check(idle(), {name, ": not idle before the test"});
     start_test(function_bits, route_pad);
 
     // entry: both holds, then TEST and FB_SEL, then the release on a falling edge
@@ -178,17 +183,17 @@ module enndz_ctrl_tb;
     #1000;
     rst_n = 1'b0;
     #2000;
-    check(hold_up && hold_dn && !test && !fb_sel && busy, "reset: holds not asserted or mode lines high");
+    check(in_reset(), "reset: holds not asserted or mode lines high");
     #(4 * PERIOD);
     rst_n = 1'b1;
     repeat (3) @(posedge ref_clk);
     #1000;
-    check(!test && !hold_up && !hold_dn && !fb_sel && !busy, "idle after reset: outputs not all low");
+    check(idle(), "idle after reset: outputs not all low");
 
     // a normal mode word starts nothing
     start_test(NORMAL, 1'b1);
     repeat (4) @(posedge ref_clk);
-    check(!busy && !test && !hold_up && !hold_dn && !fb_sel, "normal mode word started a test");
+    check(idle(), "normal mode word started a test");
 
     // every function and route
     for (int route = 0; route < 2; route++)
@@ -212,12 +217,12 @@ module enndz_ctrl_tb;
     #3000;
     rst_n = 1'b0;
     #1;
-    check(hold_up && hold_dn && !test && !fb_sel && busy, "reset during a test: holds or TEST not at reset values");
+    check(in_reset(), "reset during a test: holds or TEST not at reset values");
     #(2 * PERIOD);
     rst_n = 1'b1;
     repeat (4) @(posedge ref_clk);
     #1000;
-    check(!busy && !test && !hold_up && !hold_dn && !fb_sel, "idle after a reset during a test");
+    check(idle(), "idle after a reset during a test");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
