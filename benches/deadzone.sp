@@ -1,4 +1,5 @@
 ENNDZ deadzone bench: charge per cycle against phase error, output held at 0.55 V
+.include circuit/enndz.sp
 .include benches/stimuli/deadzone.inc
 
 vsupply vdd 0 {vdd}
@@ -9,20 +10,20 @@ xbuf_fb fb_ip fb_src vdd_logic 0 sg13g2_buf_4
 xbuf_hold_up hold_up hold_up_src vdd_logic 0 sg13g2_buf_1
 xbuf_hold_dn hold_dn hold_dn_src vdd_logic 0 sg13g2_buf_1
 xbuf_fb_sel fb_sel fb_sel_src vdd_logic 0 sg13g2_buf_1
+vtest test_src 0 0
+xbuf_test test test_src vdd_logic 0 sg13g2_buf_1
 
 iref vdd iref 10u
 riref vdd iref 5meg
 ciref iref 0 1p
 
 xcore vdd 0 ref_ip fb_ip hold_up hold_dn fb_sel iref cpout dummy ota_bias enndz_core
-xota vdd 0 cpout dummy dummy ota_bias enndz_ota
+* the pump's next stage is the loop gate, so the output is held behind the mux
+xoutput vdd 0 cpout dummy ota_bias vctrl pad test enndz_output
+vpad pad 0 0
 
-* wire loads of the top level
-cwire_cpout cpout 0 30f
-cwire_dummy dummy 0 30f
-
-vcp_meter cpout cpout_hold 0
-vhold cpout_hold 0 0.55
+vcp_meter vctrl vctrl_hold 0
+vhold vctrl_hold 0 0.55
 
 * charge per window to 0.05 fC, where reltol=1e-4 moved the ratios at 10 ps by up to 0.1
 .options reltol=1e-5

@@ -3,7 +3,6 @@ ENNDZ loop bench: charge per cycle into the loop filter at +-100 ps
 .include benches/stimuli/loop.inc
 
 vsupply vdd 0 {vdd}
-vdd_meter vdd vdd_ip 0
 vlogic vdd_logic 0 {vdd}
 
 * kit buffers between the sources and the ip
@@ -16,23 +15,27 @@ vtest test_src 0 0
 xbuf_test test test_src vdd_logic 0 sg13g2_buf_1
 
 * reference current, 5 Mohm and 1 pF of source impedance
-iref vdd_ip iref 10u
-riref vdd_ip iref 5meg
+iref vdd iref 10u
+riref vdd iref 5meg
 ciref iref 0 1p
 
-xdut vdd_ip 0 vssf ref_ip fb_ip iref vctrl pad test hold_up hold_dn fb_sel enndz
-vssf_meter vssf 0 0
+* the ip as enndz joins it, with a meter between the mux and the filter node; the vco load sits on the
+* metered side, so the charge read is all that the mux passes into VCTRL
+xcore vdd 0 ref_ip fb_ip hold_up hold_dn fb_sel iref cpout dummy ota_bias enndz_core
+xoutput vdd 0 cpout dummy ota_bias vctrl_mux pad test enndz_output
+vctrl_meter vctrl_mux vctrl 0
+xfilter vctrl 0 enndz_filter
 cvco vctrl 0 0.5p
 vpad pad 0 0
 
 * the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
 * gmin stepping alone converges
 .options noopiter
-.ic v(vctrl)=0.55 v(xdut.xfilter.zero)=0.55
+.ic v(vctrl)=0.55 v(xfilter.zero)=0.55
 .tran 50p {stop_time}
 .control
 run
 set filetype=binary
-write loop.raw v(ref_ip) i(vssf_meter)
+write loop.raw v(ref_ip) i(vctrl_meter)
 .endc
 .end

@@ -15,9 +15,9 @@ def measure(bench, plot):
     v = lambda name: vector(plot, f"v({name})")
     i = lambda name: vector(plot, f"i({name})")
     if bench == "loop":
-        return figures.loop_figures(time, v("ref_ip"), i("vssf_meter"))
+        return figures.loop_figures(time, v("ref_ip"), i("vctrl_meter"))
     if bench == "core":
-        return figures.loop_figures(time, v("ref_ip"), i("vcp_meter"))
+        return figures.core_figures(time, v("ref_ip"), i("vcp_meter"))
     if bench == "deadzone":
         result = figures.deadzone_figures(time, v("ref_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
         gates = {name: v(name) for name in ("up", "upb", "dn", "dnb")}
@@ -37,7 +37,7 @@ def measure(bench, plot):
         return figures.testmode_figures(time, i("vctrl_meter"), i("vpad_meter"), pins, v("xdut.dummy"),
                                         v("xdut.cpout"))
     if bench == "mismatch":
-        return figures.mismatch_figures(time, v("cpout"), i("vcp_meter"), stimuli.mismatch_sequence()[1])
+        return figures.mismatch_figures(time, v("vctrl"), i("vcp_meter"), stimuli.mismatch_sequence()[1])
     if bench == "startup":
         supply = v("vdd")
         return figures.startup_figures(time, supply, i("vcore_meter"), v("dummy"), v("cpout"), float(np.max(supply)))

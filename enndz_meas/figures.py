@@ -80,10 +80,17 @@ def gain_figures(charges):
     return figures
 
 
-def loop_figures(plot_time, ref, vssf_current):
-    charges = phase_charges(plot_time, ref, vssf_current, s.LOOP_PHASES)
-    kpd = (charges[100e-12] - charges[-100e-12]) / 200e-12
-    return {"kpd_ua": kpd * 1e6, "q0_fc": charges[0] * 1e15}
+def kpd(charges):
+    return (charges[100e-12] - charges[-100e-12]) / 200e-12
+
+
+def loop_figures(time, ref, current, phases=s.LOOP_PHASES):
+    return {"kpd_ua": kpd(phase_charges(time, ref, current, phases)) * 1e6}
+
+
+def core_figures(time, ref, current):
+    charges = phase_charges(time, ref, current, s.CORE_PHASES)
+    return {"kpd_ua": kpd(charges) * 1e6, "q0_fc": charges[0] * 1e15}
 
 
 def quiet_mask(time, centres, guard):
@@ -97,6 +104,7 @@ def quiet_mask(time, centres, guard):
 def deadzone_figures(time, ref, current, dummy, cpout):
     charges = phase_charges(time, ref, current, s.DEADZONE_PHASES)
     figures = gain_figures(charges)
+    figures["kpd_ua"] = kpd(charges) * 1e6
     centres = ref_centres(time, ref, len(s.DEADZONE_PHASES))
     start, stop = centres[0] - s.PERIOD / 2, centres[-1] + s.PERIOD / 2
     span = (time >= start) & (time <= stop)
@@ -423,14 +431,14 @@ def testmode_figures(time, loop_current, pad_current, pins, dummy=None, cpout=No
     return figures
 
 
-def mismatch_curves(time, cpout, current, windows, levels):
+def mismatch_curves(time, output, current, windows, levels):
     """UP and DN currents of the forced states at the given output levels, both positive."""
     traces = {}
     for side, (start, stop) in windows.items():
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 10:
             raise MeasureError(f"too few points on the {side} ramp")
-        v, i = cpout[inside], current[inside]
+        v, i = output[inside], current[inside]
         order = np.argsort(v)
         if v[order][0] > levels[0] or v[order][-1] < levels[-1]:
             raise MeasureError(f"the {side} ramp does not span the output range")
@@ -441,10 +449,10 @@ def mismatch_curves(time, cpout, current, windows, levels):
     return up, dn
 
 
-def mismatch_figures(time, cpout, current, windows, points=57):
+def mismatch_figures(time, output, current, windows, points=57):
     """Worst |Iup - Idn| over their mean along the output ramp, in percent."""
     levels = np.linspace(s.MISMATCH_LOW + 0.002, s.MISMATCH_HIGH - 0.002, points)
-    up, dn = mismatch_curves(time, cpout, current, windows, levels)
+    up, dn = mismatch_curves(time, output, current, windows, levels)
     error = np.abs(up - dn) / (0.5 * (up + dn)) * 100
     worst = int(np.argmax(error))
     return {"worst_pct": float(error[worst]), "worst_at_v": float(levels[worst]),

@@ -26,6 +26,7 @@ DECK_JOBS = 3
 DECK = """ENNDZ model bench: {title}
 .include {header}
 .include {netlist}
+.include {root}/circuit/enndz.sp
 .include {stimulus}
 
 vsupply vdd 0 {{vdd}}
@@ -36,19 +37,19 @@ xbuf_fb fb_ip fb_src vdd_logic 0 sg13g2_buf_4
 xbuf_hold_up hold_up hold_up_src vdd_logic 0 sg13g2_buf_1
 xbuf_hold_dn hold_dn hold_dn_src vdd_logic 0 sg13g2_buf_1
 xbuf_fb_sel fb_sel fb_sel_src vdd_logic 0 sg13g2_buf_1
+vtest test_src 0 0
+xbuf_test test test_src vdd_logic 0 sg13g2_buf_1
 
 iref vdd iref 10u
 riref vdd iref 5meg
 ciref iref 0 1p
 
 xcore vdd 0 ref_ip fb_ip hold_up hold_dn fb_sel iref cpout dummy ota_bias enndz_core
-xota vdd 0 cpout dummy dummy ota_bias enndz_ota
+* the pump's next stage is the loop gate, so the output is held behind the mux
+xoutput vdd 0 cpout dummy ota_bias vctrl pad test enndz_output
+vpad pad 0 0
 
-* wire loads of the top level
-cwire_cpout cpout 0 30f
-cwire_dummy dummy 0 30f
-
-vcp_meter cpout cpout_hold 0
+vcp_meter vctrl vctrl_hold 0
 {hold}
 .options reltol=1e-5
 .tran 50p {{stop_time}}
@@ -67,7 +68,7 @@ DECKS = {
     "model_gain": ("gain and offset, zero phase and 50 to 200 ps of each sign", True,
                    "v(ref_ip) i(vcp_meter) upb dn"),
     "model_check": ("charge per cycle at +50 ps", True, "v(ref_ip) i(vcp_meter)"),
-    "model_forced": ("forced UP and forced DN", False, "v(cpout) i(vcp_meter)"),
+    "model_forced": ("forced UP and forced DN", False, "v(vctrl) i(vcp_meter)"),
 }
 
 
@@ -81,9 +82,9 @@ def write_decks(folder, header, netlist):
         (folder / name).write_text(text)
     for name, (title, held, vectors) in DECKS.items():
         # the forced sources bring their own hold of the output
-        hold = f"vhold cpout_hold 0 {s.MODEL_OUTPUT}\n" if held else ""
-        deck = DECK.format(title=title, header=header, netlist=netlist, stimulus=f"{name}.inc", hold=hold,
-                           raw=f"{name}.raw", vectors=vectors)
+        hold = f"vhold vctrl_hold 0 {s.MODEL_OUTPUT}\n" if held else ""
+        deck = DECK.format(title=title, header=header, netlist=netlist, root=ROOT, stimulus=f"{name}.inc",
+                           hold=hold, raw=f"{name}.raw", vectors=vectors)
         (folder / f"{name}.sp").write_text(deck)
     return sorted(DECKS)
 

@@ -30,7 +30,7 @@ def deadzone_charges(path):
 
 def mismatch_error(path, levels):
     plot = read_raw(path)
-    up, dn = figures.mismatch_curves(vector(plot, "time"), vector(plot, "v(cpout)"), vector(plot, "i(vcp_meter)"),
+    up, dn = figures.mismatch_curves(vector(plot, "time"), vector(plot, "v(vctrl)"), vector(plot, "i(vcp_meter)"),
                                      stimuli.mismatch_sequence()[1], levels)
     return (up - dn) / (0.5 * (up + dn)) * 100
 

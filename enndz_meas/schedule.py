@@ -8,8 +8,11 @@ HOLD_RELEASE = 2e-9
 # logic swing that a clock at the ip must reach, below the lowest supply of any run (1.0 V)
 MIN_CLOCK_SWING = 0.8
 
-LOOP_POINTS = [0, 100e-12, -100e-12]
-LOOP_PHASES = [phase for phase in LOOP_POINTS for _ in range(2)]
+# the filter's 10 pF shunt hands charge on to the 100 pF through 8 kOhm with a time constant of about
+# 75 ns, so the loop bench holds each phase for four windows and reads the last
+LOOP_POINTS = [100e-12, -100e-12]
+LOOP_HOLD = 4
+LOOP_PHASES = [0] + [phase for phase in LOOP_POINTS for _ in range(LOOP_HOLD)]
 
 DEADZONE_POINTS = [0, 2e-12, -2e-12, 10e-12, -10e-12, 50e-12, -50e-12, 100e-12, -100e-12,
                    150e-12, -150e-12, 200e-12, -200e-12]
@@ -19,6 +22,9 @@ DEADZONE_SETTLE = 1
 # one window a phase: a second window of the same phase read within 0.01 fC of the first up to 10 ps,
 # and within 0.04 fC up to 200 ps, at tt, ss_cold and ff_hot
 DEADZONE_PHASES = [0] * DEADZONE_SETTLE + DEADZONE_POINTS
+
+# core bench: the output is held, so one window a phase after the settling window, as in the deadzone bench
+CORE_PHASES = [0] * DEADZONE_SETTLE + [0, 100e-12, -100e-12]
 
 FREQUENCY_CYCLES = 120
 FREQUENCY_START = {"slow": 152.5e-12, "fast": -150e-12}
@@ -30,7 +36,8 @@ SLIP_CYCLES = 12
 RIPPLE_CYCLES = 12
 RIPPLE_MEASURED = 8
 
-# forced-state ramps of the output, each preceded by a settling time
+# forced UP on a rising ramp of the output and forced DN on a falling one, each after a settling time, so
+# the current into the output capacitance cancels in UP minus DN
 MISMATCH_SETTLE = 60e-9
 MISMATCH_RAMP = 200e-9
 MISMATCH_LOW = 0.40

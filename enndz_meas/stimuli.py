@@ -56,7 +56,7 @@ def phase_sources(phases):
 
 
 def mismatch_sequence(settle=s.MISMATCH_SETTLE, span=s.MISMATCH_RAMP, low=s.MISMATCH_LOW, high=s.MISMATCH_HIGH):
-    """Forced UP while the output ramps from low to high, then forced DN on the same ramp.
+    """Forced UP while the output ramps from low to high, then forced DN while it ramps back down.
 
     With low equal to high the output is held and the windows are plain averaging windows.
     """
@@ -69,14 +69,13 @@ def mismatch_sequence(settle=s.MISMATCH_SETTLE, span=s.MISMATCH_RAMP, low=s.MISM
     ref = []
     for edge in edges:
         ref += [(edge, "0"), (edge + s.EDGE, "{vdd}"), (edge + 2e-9, "{vdd}"), (edge + 2e-9 + s.EDGE, "0")]
-    ramp = [(0.0, low), (up_start, low), (up_start + span, high),
-            (dn_hold, low), (dn_start, low), (stop, high)]
+    ramp = [(0.0, low), (up_start, low), (up_start + span, high), (dn_start, high), (stop, low)]
     text = (_pwl("vref", "ref_src", [(0.0, "0")] + ref + [(stop, "0")])
             + "vfb fb_src 0 0\n"
             + _pwl("vhold_up", "hold_up_src", level_points([(s.HOLD_RELEASE, 0), (dn_hold - 4e-9, 1)], stop, start=1))
             + _pwl("vhold_dn", "hold_dn_src", level_points([(dn_hold - 2e-9, 0)], stop, start=1))
             + _pwl("vfb_sel", "fb_sel_src", level_points([(dn_hold - 3e-9, 1)], stop))
-            + "vhold cpout_hold 0 pwl(" + " ".join(f"{t * 1e9:.6g}n {v}" for t, v in ramp) + ")\n"
+            + "vhold vctrl_hold 0 pwl(" + " ".join(f"{t * 1e9:.6g}n {v}" for t, v in ramp) + ")\n"
             + f".param stop_time={stop * 1e9:.6g}n\n")
     windows = {"up": (up_start, up_start + span), "dn": (dn_start, stop)}
     return text, windows
@@ -101,6 +100,7 @@ def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
     files = {
         "loop.inc": phase_sources(s.LOOP_PHASES),
+        "core.inc": phase_sources(s.CORE_PHASES),
         "deadzone.inc": phase_sources(s.DEADZONE_PHASES),
         "mismatch.inc": mismatch_sequence()[0],
     }

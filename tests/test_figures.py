@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -97,6 +99,27 @@ def test_loop_kpd():
     time, ref, current = train(s.LOOP_PHASES, up=95e-6, dn=105e-6)
     result = figures.loop_figures(time, ref, current)
     assert result["kpd_ua"] == pytest.approx(100, rel=2e-3)
+
+
+def test_loop_kpd_reads_the_last_window_of_each_phase():
+    # charge still settling in the earlier windows of a phase must not enter kpd
+    time, ref, current = train(s.LOOP_PHASES, up=110e-6, dn=90e-6)
+    for index in (1, 2, 5, 6):
+        start = s.ref_edge(index) + 1e-9
+        current = current + 100e-6 * ((time >= start) & (time < start + 0.05e-9))
+    assert figures.loop_figures(time, ref, current)["kpd_ua"] == pytest.approx(100, rel=2e-3)
+
+
+@pytest.mark.parametrize("up, dn", [(110e-6, 90e-6), (90e-6, 110e-6)])
+def test_core_and_deadzone_kpd(up, dn):
+    # overlap charge (up - dn) x 150 ps at zero phase, kpd the mean of the two gains
+    time, ref, current = train(s.CORE_PHASES, up=up, dn=dn)
+    result = figures.core_figures(time, ref, current)
+    assert result["kpd_ua"] == pytest.approx(100, rel=2e-3)
+    assert result["q0_fc"] == pytest.approx((up - dn) * 150e-12 * 1e15, rel=0.01)
+    time, ref, current = train(s.DEADZONE_PHASES, up=up, dn=dn)
+    flat = np.full_like(time, 0.55)
+    assert figures.deadzone_figures(time, ref, current, flat, flat)["kpd_ua"] == pytest.approx(100, rel=2e-3)
 
 
 def frequency_case(offset, bad_cycle=None, start=None, dummy=None):
@@ -264,6 +287,25 @@ def test_mismatch_worst_over_ramp(up, dn):
     top = up * (1 + 0.02 * (s.MISMATCH_HIGH - 0.002 - s.MISMATCH_LOW) / (s.MISMATCH_HIGH - s.MISMATCH_LOW))
     expected = max(abs(up - dn) / ((up + dn) / 2), abs(top - dn) / ((top + dn) / 2)) * 100
     assert result["worst_pct"] == pytest.approx(expected, rel=0.01)
+
+
+def test_mismatch_ramps_cancel_the_output_capacitance():
+    # equal currents, 1 pF on the held node: each forced state loses C dV/dt, which only cancels in UP
+    # minus DN when the two ramps run in opposite directions (2.8 percent of error otherwise)
+    text, windows = stimuli.mismatch_sequence()
+    ramp = re.search(r"^vhold vctrl_hold 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    points = [(float(ramp[index][:-1]) * 1e-9, float(ramp[index + 1])) for index in range(0, len(ramp), 2)]
+    time = grid(windows["dn"][1], 50e-12)
+    output = np.interp(time, *zip(*points))
+    charging = 1e-12 * np.gradient(output, time)
+    current = np.zeros_like(time)
+    for side, (start, stop) in windows.items():
+        inside = (time > start) & (time < stop)
+        current[inside] = (100e-6 if side == "up" else -100e-6) - charging[inside]
+    assert output[np.searchsorted(time, windows["dn"][0]) + 10] > output[np.searchsorted(time, windows["dn"][1]) - 10]
+    result = figures.mismatch_figures(time, output, current, windows)
+    assert result["worst_pct"] == pytest.approx(0, abs=0.01)
+    assert result["iup_ua"] == pytest.approx(100 - 1.4, abs=0.05)
 
 
 def test_startup_settle_time():

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -45,7 +47,7 @@ def forced_plot(up, dn):
     current = np.zeros_like(time)
     current[(time >= windows["up"][0] - 5e-9) & (time <= windows["up"][1])] = up
     current[(time >= windows["dn"][0] - 5e-9) & (time <= windows["dn"][1])] = -dn
-    return {"time": time, "i(vcp_meter)": current, "v(cpout)": np.full_like(time, s.MODEL_OUTPUT)}
+    return {"time": time, "i(vcp_meter)": current, "v(vctrl)": np.full_like(time, s.MODEL_OUTPUT)}
 
 
 def test_forced_currents():
@@ -61,7 +63,7 @@ def test_forced_currents_of_the_wrong_sign_fail():
 
 def test_forced_output_is_held_at_the_operating_point():
     text, windows = stimuli.model_forced_sequence()
-    assert f"vhold cpout_hold 0 pwl(0n {s.MODEL_OUTPUT} " in text
+    assert f"vhold vctrl_hold 0 pwl(0n {s.MODEL_OUTPUT} " in text
     assert windows["up"][1] - windows["up"][0] == pytest.approx(s.MODEL_FORCED_AVERAGE)
 
 
@@ -103,9 +105,10 @@ def test_decks_take_the_corner_netlist_and_not_the_circuit_files(tmp_path):
         deck = (tmp_path / f"{name}.sp").read_text()
         assert deck.startswith("ENNDZ model bench: ")
         assert ".include /corner/header.spice\n.include /corner/cells.spice\n" in deck
-        assert "circuit/" not in deck
+        # the blocks come from the corner netlist, and only the composition above them from the circuit folder
+        assert re.findall(r"\S*circuit/\S*", deck) == [str(model.ROOT / "circuit" / "enndz.sp")]
         assert "set num_threads=1" in deck and ".options reltol=1e-5" in deck
-        assert deck.count("vhold cpout_hold") + (tmp_path / f"{name}.inc").read_text().count("vhold cpout_hold") == 1
+        assert deck.count("vhold vctrl_hold") + (tmp_path / f"{name}.inc").read_text().count("vhold vctrl_hold") == 1
         assert model.stop_time((tmp_path / f"{name}.inc").read_text()) > 100e-9
 
 
