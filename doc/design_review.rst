@@ -6,7 +6,8 @@ below was shown with a failing case. The table keeps the fix and the test or run
 Rows R13 and R14 come from a second reading of the plan. Rows R15 to R21 come from the first circuit,
 rerun at ss_cold and ff_hot with probes on the pump's inner nodes, and from raw files that ngspice wrote
 from decks of ideal sources for the measurement package. Rows A1 to A10 come from a review of the plan as
-it was revised after those runs.
+it was revised after those runs. Rows R22 and R23 come from a later review of the measurement package on
+raw files that ngspice wrote.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +168,26 @@ it was revised after those runs.
        kind.
      - test_utf8_title_is_read, test_ascii_file_cut_inside_its_last_value_fails,
        test_operating_point_ahead_of_the_transient_is_named
+   * - R22
+     - Two measurement faults gave a figure and no error. A raw file with an ASCII plot followed by a
+       binary plot was read as one plot, with the second plot's data under the first plot's names, and a
+       run saved from 30 ns counted its windows from its second REF edge, so the core bench read kpd 0
+       and Q(0) 11.5 fC where the answer is 95 uA and 1.5 fC.
+     - serious
+     - The reader takes the nearest data section of either kind and refuses lines between the variable
+       list and that section. The first REF edge is checked against the schedule's first edge (45 ns in
+       the slip bench) and the edge count against the schedule's.
+     - test_ascii_and_binary_plots_in_one_file_are_two_plots,
+       test_plot_without_a_data_section_is_not_merged_with_the_next,
+       test_loop_run_saved_from_a_late_start_fails, each failing before its fix
+   * - R23
+     - A DC sweep was refused as "an DC transfer characteristic", a data section with more points than
+       the header's count failed with no reason, and so did an averaging window of zero width on repeated
+       time points.
+     - minor
+     - The errors name the plot found, the surplus points and the window without width.
+     - test_dc_sweep_is_refused_by_its_plot_name, test_more_points_than_the_header_count_fails,
+       test_window_on_repeated_time_points_has_no_width, each failing before its fix
    * - A1
      - With the bias inside the drawn core, a planted bias fault patches a schematic that no simulation of
        kind models uses, and ota_loop loses the cells it took from the configuration.

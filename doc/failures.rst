@@ -109,6 +109,25 @@ Dead-zone ratios set by the simulator's tolerance
    (1.5 times the CPU time), and its own tenfold-tight rerun at tt moved Q by 0.010, 0.002 and 0.030 fC
    at 0, +10 and -10 ps, and 0.006 and 0.018 fC at +2 and -2 ps.
 
+ASCII plot ahead of a binary plot read as one plot
+   The raw-file reader looked for a Binary: section anywhere in the file before it looked for Values:, so
+   an ASCII plot followed by a binary plot took the binary plot's data under its own names. The reader now
+   takes the nearest data section of either kind and refuses any line between the variable list and that
+   section, so such a file counts two plots and is refused.
+
+Run saved from a late start
+   A run saved from 30 ns (.tran 50p 200n 30n) has no first REF edge, and its windows were counted from
+   the second one. The core run at tt (schematic) with its data before 30 ns dropped read kpd = -0.08 uA
+   and Q(0) = 10.7 fC, where the whole run reads 105 uA and 0.12 fC. The first REF edge must now lie within half a period of
+   the schedule's first edge (20 ns, and 45 ns in the slip bench), and a run with fewer edges than the
+   schedule needs fails as one that ends early or misses edges.
+
+Errors that did not name the fault
+   A DC sweep was refused as "an DC transfer characteristic", a data section with more points than the
+   header's count failed as a file with no data section, and an averaging window whose ends fell on one
+   repeated time point failed as empty or outside the run. The errors now name the plot found, the
+   surplus points and the window without width.
+
 Folded-cascode OTA
 ------------------
 

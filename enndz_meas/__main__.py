@@ -28,7 +28,7 @@ def measure(bench, plot):
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"))
     if bench == "slip":
         return figures.frequency_figures(time, v("ref_ip"), v("fb_ip"), i("vcp_meter"), v("dummy"), v("cpout"),
-                                         cycles=schedule.SLIP_CYCLES)
+                                         cycles=schedule.SLIP_CYCLES, first=schedule.SLIP_FIRST_REF)
     if bench == "ripple":
         supply = v("vdd")
         return figures.ripple_figures(time, v("ref_ip"), v("vctrl"), i("vdd_meter"), float(np.max(supply)))

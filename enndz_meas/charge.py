@@ -20,12 +20,38 @@ def cumulative_charge(time, current):
     return np.concatenate(([0.0], np.cumsum(steps)))
 
 
+def check_span(start, stop, what="window"):
+    """A window must end after it starts, and one whose ends fall on a repeated time point has no width."""
+    if stop == start:
+        raise MeasureError(f"{what} at {start * 1e9:.6g} ns has no width")
+    if stop < start:
+        raise MeasureError(f"{what} from {start * 1e9:.6g} to {stop * 1e9:.6g} ns ends before it starts")
+
+
 def charge_between(time, current, start, stop):
     """Integral of current from start to stop (trapezoids, ends interpolated)."""
-    if start < time[0] or stop > time[-1] or stop <= start:
+    check_span(start, stop)
+    if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s outside the run {time[0]:.4g} to {time[-1]:.4g} s")
     total = cumulative_charge(time, current)
     return np.interp(stop, time, total) - np.interp(start, time, total)
+
+
+def scheduled_edges(edges, name, first, count, period):
+    """The first count edges of a clock, which must start at the schedule's first edge and hold them all."""
+    if not len(edges):
+        raise MeasureError(f"{name} has no edges")
+    lag = edges[0] - first
+    if lag > period / 2:
+        raise MeasureError(f"first {name} edge at {edges[0] * 1e9:.4g} ns where the schedule has it at "
+                           f"{first * 1e9:.4g} ns, so the run starts late or misses edges")
+    if lag < -period / 2:
+        raise MeasureError(f"{name} edge at {edges[0] * 1e9:.4g} ns, ahead of the schedule's first at "
+                           f"{first * 1e9:.4g} ns")
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} {name} edges where the schedule expects {count} from "
+                           f"{first * 1e9:.4g} ns, so the run ends early or misses edges")
+    return edges[:count]
 
 
 def window_charges(time, current, centres, period):
@@ -41,6 +67,5 @@ def window_charges(time, current, centres, period):
 
 
 def window_mean(time, signal, start, stop):
-    if stop <= start:
-        raise MeasureError("empty averaging window")
+    check_span(start, stop, "averaging window")
     return charge_between(time, signal, start, stop) / (stop - start)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import schedule as s
-from .charge import MeasureError, charge_between, rising_edges, window_charges, window_mean
+from .charge import MeasureError, charge_between, rising_edges, scheduled_edges, window_charges, window_mean
 
 
 def threshold(signal):
@@ -27,11 +27,8 @@ def clock_edges(time, signal, name, period=None, tolerance=0.02):
     return edges
 
 
-def ref_centres(time, ref, count, period=s.PERIOD):
-    edges = clock_edges(time, ref, "REF", period)
-    if len(edges) < count:
-        raise MeasureError(f"{len(edges)} REF edges, {count} needed")
-    return edges[:count]
+def ref_centres(time, ref, count, period=s.PERIOD, first=s.FIRST_REF):
+    return scheduled_edges(clock_edges(time, ref, "REF", period), "REF", first, count, period)
 
 
 def phase_charges(time, ref, current, phases):
@@ -243,9 +240,9 @@ def recovery_time(time, error, start, limit=RECOVERY_LIMIT, stay=True):
     return float(time[last + 1] - start)
 
 
-def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_CYCLES):
+def frequency_figures(time, ref, fb, current, dummy, cpout, cycles=s.FREQUENCY_CYCLES, first=s.FIRST_REF):
     """Cycles whose net charge has the sign of the frequency error."""
-    centres = ref_centres(time, ref, cycles)
+    centres = ref_centres(time, ref, cycles, first=first)
     fb_edges = clock_edges(time, fb, "FB")
     if len(fb_edges) < 3:
         raise MeasureError("too few FB edges")

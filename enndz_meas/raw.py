@@ -11,6 +11,7 @@ class RawError(Exception):
 
 TRANSIENT = "Transient Analysis"
 _NEXT_PLOT = re.compile(rb"(?m)^Title:")
+_DATA_SECTION = re.compile(rb"(?m)^(Binary|Values):\n")
 
 
 def _parse_header(lines, path):
@@ -42,15 +43,17 @@ def _parse_header(lines, path):
 
 def _read_plot(data, path):
     """One plot from the start of data: (plot name, table, names, bytes used)."""
-    for marker in (b"Binary:\n", b"Values:\n"):
-        cut = data.find(marker)
-        if cut >= 0:
-            break
-    else:
+    # nearest section of either kind, because an ascii plot can come ahead of a binary one
+    section = _DATA_SECTION.search(data)
+    if not section:
         raise RawError(f"{path}: no Binary: or Values: section")
     # titles are the deck's first line, which may hold any text
-    header = data[:cut].decode("utf-8", errors="replace")
-    fields, names, _ = _parse_header(header.splitlines(), path)
+    header = data[:section.start()].decode("utf-8", errors="replace")
+    lines = header.splitlines()
+    fields, names, index = _parse_header(lines, path)
+    # a plot that lost its own section marker would otherwise take the next plot's data
+    if index < len(lines):
+        raise RawError(f"{path}: {lines[index]!r} after the variable list, where the data section should start")
     try:
         points = int(fields["no. points"])
     except (KeyError, ValueError):
@@ -59,15 +62,18 @@ def _read_plot(data, path):
         raise RawError(f"{path}: no points")
     if "complex" in fields.get("flags", "").lower():
         raise RawError(f"{path}: complex plots are not read")
-    start = cut + len(marker)
+    start = section.end()
     width = len(names)
-    if marker == b"Binary:\n":
+    if section.group(1) == b"Binary":
         need = points * width * 8
         body = data[start:start + need]
         if len(body) < need:
             raise RawError(f"{path}: truncated, {len(body)} of {need} data bytes")
         table = np.frombuffer(body, dtype="<f8").reshape(points, width)
         used = start + need
+        following = data[used:].lstrip()
+        if following and not following.startswith(b"Title:"):
+            raise RawError(f"{path}: the file holds more points than its header's count of {points}")
     else:
         following = _NEXT_PLOT.search(data, start)
         used = following.start() if following else len(data)
@@ -94,7 +100,7 @@ def read_raw(path, kind=TRANSIENT):
         raise RawError(f"{path}: {len(plots)} plots ({', '.join(plot[0] for plot in plots)}), one {kind} expected")
     name, table, names = plots[0]
     if name != kind:
-        raise RawError(f"{path}: the plot is an {name}, not a {kind}")
+        raise RawError(f"{path}: the plot is '{name}', where '{kind}' is expected")
     if not np.all(np.isfinite(table)):
         raise RawError(f"{path}: data holds a non-finite value")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
@@ -122,6 +128,8 @@ def _parse_values(body, points, width, path):
     if _digits(tokens[position - 1]) != _digits(tokens[2]):
         raise RawError(f"{path}: truncated inside the last value {tokens[position - 1]!r}")
     if position != len(tokens):
+        if tokens[position] == str(points):
+            raise RawError(f"{path}: the file holds more points than its header's count of {points}")
         raise RawError(f"{path}: {len(tokens) - position} values after the last point")
     return table
 

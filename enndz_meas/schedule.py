@@ -22,8 +22,10 @@ DEADZONE_PHASES = [0] * DEADZONE_SETTLE + DEADZONE_POINTS
 
 FREQUENCY_CYCLES = 120
 FREQUENCY_START = {"slow": 152.5e-12, "fast": -150e-12}
-# slip bench: the edge at the reset release falls in the seventh of these windows
+# slip bench: the edge at the reset release falls in the seventh of these windows, and REF starts a period
+# later than in the other benches so that a leading FB edge still follows the hold release
 SLIP_CYCLES = 12
+SLIP_FIRST_REF = FIRST_REF + PERIOD
 
 # ripple and power from the last 8 of 12 cycles; cycles 5 to 12 of a 24-cycle run read the same ripple
 # and power as cycles 17 to 24, to the printed digit, at tt, ss_cold and ff_hot

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from enndz_meas import figures, schedule as s, stimuli
-from enndz_meas.charge import MeasureError, rising_edges, window_charges
+from enndz_meas.__main__ import measure
+from enndz_meas.charge import MeasureError, charge_between, rising_edges, window_charges, window_mean
 from synthetic import clock, controller_pins, grid, pump, switch_gates
 
 PHI = 100e-12
@@ -43,6 +44,19 @@ def test_window_outside_run_fails():
     time, ref, current = train([0, 0])
     with pytest.raises(MeasureError):
         window_charges(time, current, [time[-1]], s.PERIOD)
+
+
+def test_window_on_repeated_time_points_has_no_width():
+    # ngspice repeats the time point of a breakpoint, here a current step at 2 ns
+    time = np.array([0, 1, 2, 2, 2, 3]) * 1e-9
+    current = np.array([1, 1, 1, 2, 3, 3]) * 1e-6
+    assert window_mean(time, current, 1e-9, 3e-9) == pytest.approx(2e-6, rel=1e-12)
+    with pytest.raises(MeasureError, match="averaging window at 2 ns has no width"):
+        window_mean(time, current, time[2], time[4])
+    with pytest.raises(MeasureError, match="window at 2 ns has no width"):
+        charge_between(time, current, time[2], time[4])
+    with pytest.raises(MeasureError, match="ends before it starts"):
+        window_mean(time, current, 3e-9, 1e-9)
 
 
 def charges_from_model(up=100e-6, dn=100e-6, dead=0.0, q0=0.0):
@@ -310,6 +324,36 @@ def test_ref_without_logic_swing_fails():
     time, ref, current = train(s.LOOP_PHASES)
     with pytest.raises(MeasureError, match="swing"):
         figures.loop_figures(time, ref * 0.02 / 1.2, current)
+
+
+def test_loop_run_saved_from_a_late_start_fails():
+    time, ref, current = train(s.LOOP_PHASES, up=100e-6, dn=90e-6)
+    result = figures.loop_figures(time, ref, current)
+    assert result["kpd_ua"] == pytest.approx(95, rel=2e-3)
+    assert result["q0_fc"] == pytest.approx(1.5, rel=1e-2)
+
+    # .tran 50p 200n 30n keeps nothing before 30 ns, so the first REF edge of the schedule is gone
+    late = time >= 30e-9
+    with pytest.raises(MeasureError, match=r"first REF edge at 45\.02 ns .* at 20 ns, so the run starts late"):
+        figures.loop_figures(time[late], ref[late], current[late])
+
+    short = time < s.ref_edge(len(s.LOOP_PHASES) - 1)
+    with pytest.raises(MeasureError, match="5 REF edges.*ends early or misses edges"):
+        figures.loop_figures(time[short], ref[short], current[short])
+
+
+def test_slip_run_counts_from_its_own_first_edge():
+    edges = [s.SLIP_FIRST_REF + index * s.PERIOD for index in range(s.SLIP_CYCLES + 2)]
+    time = grid(edges[-1], 5e-12)
+    # FB 1 percent slow
+    fb_edges = [edges[0] + 100e-12 + index * s.PERIOD / 0.99 for index in range(s.SLIP_CYCLES + 2)]
+    current = sum(50e-6 * ((time >= edge) & (time < edge + 1e-9)) for edge in edges)
+    flat = np.full_like(time, 0.55)
+    plot = {"time": time, "v(ref_ip)": clock(time, edges), "v(fb_ip)": clock(time, fb_edges),
+            "i(vcp_meter)": current, "v(dummy)": flat, "v(cpout)": flat}
+    assert measure("slip", plot)["correct_cycles"] == s.SLIP_CYCLES
+    with pytest.raises(MeasureError, match=r"first REF edge at 45\.02 ns .* at 20 ns"):
+        measure("frequency", plot)
 
 
 def test_testmode_short_run_fails():

@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -83,6 +84,20 @@ def test_two_plots_fail(tmp_path):
         read_raw(both)
 
 
+@pytest.mark.parametrize("name", ["ascii_then_binary", "binary_then_ascii"])
+def test_ascii_and_binary_plots_in_one_file_are_two_plots(name):
+    with pytest.raises(RawError, match="2 plots"):
+        read_raw(CASES / f"{name}.raw")
+
+
+def test_plot_without_a_data_section_is_not_merged_with_the_next(tmp_path):
+    data = (CASES / "ascii_then_binary.raw").read_bytes().replace(b"Values:\n", b"Values\n", 1)
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(data)
+    with pytest.raises(RawError, match="'Values' after the variable list"):
+        read_raw(path)
+
+
 def test_operating_point_ahead_of_the_transient_is_named():
     with pytest.raises(RawError, match="Operating Point"):
         read_raw(CASES / "op_then_tran.raw")
@@ -93,6 +108,21 @@ def test_single_operating_point_plot_is_named(tmp_path):
     path = tmp_path / "op.raw"
     path.write_bytes(data)
     with pytest.raises(RawError, match="Operating Point"):
+        read_raw(path)
+
+
+def test_dc_sweep_is_refused_by_its_plot_name():
+    expected = "the plot is 'DC transfer characteristic', where 'Transient Analysis' is expected"
+    with pytest.raises(RawError, match=re.escape(expected)):
+        read_raw(CASES / "dc_sweep.raw")
+
+
+@pytest.mark.parametrize("name", ["rc_step.raw", "rc_step_ascii.raw"])
+def test_more_points_than_the_header_count_fails(tmp_path, name):
+    data = (CASES / name).read_bytes().replace(b"No. Points: 314", b"No. Points: 300")
+    path = tmp_path / name
+    path.write_bytes(data)
+    with pytest.raises(RawError, match="holds more points than its header's count of 300"):
         read_raw(path)
 
 

@@ -209,10 +209,11 @@ pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 Each bench is a plain ngspice deck under benches/. Decks that need charge write a raw file, and the
 measurement package (enndz_meas) integrates the pump current over windows centred on each REF edge at
 the IP, from half a period before the edge to half a period after it. Q(phi) is the net charge into
-CPOUT in one window. The deadzone bench starts with one settling window at zero phase and then gives
-each phase one window. A second window of the same phase read within 0.01 fC of the first up to 10 ps
-and within 0.04 fC up to 200 ps at tt, ss_cold and ff_hot (schematic, reltol = 1e-5), so one window a
-phase halves the run against the two of the plan.
+CPOUT in one window. The first REF edge in the raw file must be the schedule's first edge (20 ns, or
+45 ns in the slip bench), so a run saved from a late start fails. The deadzone bench starts with one
+settling window at zero phase and then gives each phase one window. A second window of the same phase
+read within 0.01 fC of the first up to 10 ps and within 0.04 fC up to 200 ps at tt, ss_cold and ff_hot
+(schematic, reltol = 1e-5), so one window a phase halves the run against the two of the plan.
 
 | bench | circuit | figures |
 |---|---|---|
