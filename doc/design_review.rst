@@ -179,7 +179,7 @@ raw files that ngspice wrote.
        the slip bench) and the edge count against the schedule's.
      - test_ascii_and_binary_plots_in_one_file_are_two_plots,
        test_plot_without_a_data_section_is_not_merged_with_the_next,
-       test_loop_run_saved_from_a_late_start_fails, each failing before its fix
+       test_core_run_saved_from_a_late_start_fails, each failing before its fix
    * - R23
      - A DC sweep was refused as "an DC transfer characteristic", a data section with more points than
        the header's count failed with no reason, and so did an averaging window of zero width on repeated

@@ -368,16 +368,16 @@ def test_ref_without_logic_swing_fails():
         figures.loop_figures(time, ref * 0.02 / 1.2, current)
 
 
-def test_loop_run_saved_from_a_late_start_fails():
-    time, ref, current = train(s.LOOP_PHASES, up=100e-6, dn=90e-6)
-    result = figures.loop_figures(time, ref, current)
+def test_core_run_saved_from_a_late_start_fails():
+    time, ref, current = train(s.CORE_PHASES, up=100e-6, dn=90e-6)
+    result = figures.core_figures(time, ref, current)
     assert result["kpd_ua"] == pytest.approx(95, rel=2e-3)
     assert result["q0_fc"] == pytest.approx(1.5, rel=1e-2)
 
     # .tran 50p 200n 30n keeps nothing before 30 ns, so the first REF edge of the schedule is gone
     late = time >= 30e-9
     with pytest.raises(MeasureError, match=r"first REF edge at 45\.02 ns .* at 20 ns, so the run starts late"):
-        figures.loop_figures(time[late], ref[late], current[late])
+        figures.core_figures(time[late], ref[late], current[late])
 
     short = time < s.ref_edge(len(s.LOOP_PHASES) - 1)
     with pytest.raises(MeasureError, match="5 REF edges.*ends early or misses edges"):
