@@ -269,13 +269,13 @@ class Row:
         return result
 
 
-def fill_row(row, entries):
-    # entries as (device, flip) from left to right, centred on the axis
-    widths = [Geometry(device).width for device, _ in entries]
-    x = snap(-sum(widths) / 2)
-    for (device, flip), width in zip(entries, widths):
+def fill_row(row, entries, left=(), right=()):
+    # entries as (device, flip) from left to right, centred on the axis, then left and right beyond its ends
+    x = snap(-sum(Geometry(device).width for device, _ in entries) / 2)
+    x -= sum(Geometry(device).width for device, _ in left)
+    for device, flip in list(left) + list(entries) + list(right):
         row.add(device, snap(x, 0.005), flip)
-        x += width
+        x += Geometry(device).width
 
 
 class Channel:
@@ -736,6 +736,15 @@ def check_units(reference, *units):
                              % (unit.path, described(unit), reference.path, described(reference)))
 
 
+def check_halves(reference, first, second):
+    # a unit drawn in two halves keeps the unit's finger width and length, and both halves share their nets
+    halved = dict(reference.params, w=reference.params["w"] / 2, ng=reference.params.get("ng", 1) / 2)
+    check_units(Device(reference.path + " halved", reference.model, reference.nets, halved), first, second)
+    if first.nets != second.nets:
+        raise ValueError("%s and %s are drawn as halves of one unit, but connect to %s and %s"
+                         % (first.path, second.path, " ".join(first.nets), " ".join(second.nets)))
+
+
 def check_net(device, terminal, net):
     if device.nets[terminal] != net:
         raise ValueError("%s: the pump table expects %s on terminal %d, the schematic has %s"
@@ -763,14 +772,19 @@ n_sources = pick(*unit_paths("NS"))
 p_pair = pick("xcp.XPOUT", "xcp.XPDUM")
 n_pair = pick("xcp.XNOUT", "xcp.XNDUM")
 bias_p = pick("xbias.XPS", "xbias.XPC")
-bias_n = pick("xbias.XNSP", "xbias.XNS", "xbias.XNSO", "xbias.XNCP", "xbias.XNC", "xbias.XNCO")
+bias_n = {name: pick("xbias.%s_a" % name, "xbias.%s_b" % name)
+          for name in ("XNSO", "XNS", "XNSP", "XNCO", "XNC", "XNCP")}
 resistors = pick("xbias.XRI", "xbias.XRN", "xbias.XRP")
 capacitor = pick("xcp.XCDUM")[0]
 
 check_units(p_sources[0], *(p_sources[1:] + bias_p[:1]))
 check_units(p_cascodes[0], *(p_cascodes[1:] + bias_p[1:]))
-check_units(n_sources[0], *(n_sources[1:] + [bias_n[0], bias_n[1], bias_n[2]]))
-check_units(n_cascodes[0], *(n_cascodes[1:] + [bias_n[3], bias_n[4], bias_n[5]]))
+check_units(n_sources[0], *n_sources[1:])
+check_units(n_cascodes[0], *n_cascodes[1:])
+for name in ("XNSO", "XNS", "XNSP"):
+    check_halves(n_sources[0], *bias_n[name])
+for name in ("XNCO", "XNC", "XNCP"):
+    check_halves(n_cascodes[0], *bias_n[name])
 check_units(p_pair[0], p_pair[1])
 check_units(n_pair[0], n_pair[1])
 for device, net in ((p_pair[0], "CPOUT"), (p_pair[1], "DUMMY"), (n_pair[0], "CPOUT"), (n_pair[1], "DUMMY")):
@@ -788,16 +802,24 @@ row2 = Row("p_cascode", "pmos", "VDD", "up")
 row3 = Row("n_cascode", "nmos", "VSS", "down")
 row4 = Row("n_source", "nmos", "VSS", "up")
 
+
+def halves(names, index):
+    return [bias_n[name][index] for name in names]
+
+
+# the nmos reference and its output into the pmos reference are split about the axis, the ota sink beside them
 table = {
     row1: mirrored(p_sources[:5], [bias_p[0]], p_sources[5:], "VDD", p_sources[0]),
     row2: mirrored(p_cascodes[:5] + [p_pair[0]], [bias_p[1]], [p_pair[1]] + p_cascodes[5:], "VDD", p_cascodes[0]),
-    row3: [(resistors[0], False), (resistors[1], False)]
-    + mirrored(n_cascodes[:5] + [bias_n[3], n_pair[0]], [bias_n[4]], [n_pair[1], bias_n[5]] + n_cascodes[5:], "VSS", n_cascodes[0])
-    + [(resistors[2], False)],
-    row4: mirrored(n_sources[:5] + [bias_n[0]], [bias_n[1]], [bias_n[2]] + n_sources[5:], "VSS", n_sources[0]),
+    row3: mirrored(n_cascodes[:5] + halves(("XNCO", "XNC", "XNCP"), 0) + [n_pair[0]], [],
+                   [n_pair[1]] + halves(("XNCP", "XNC", "XNCO"), 1) + n_cascodes[5:], "VSS", n_cascodes[0]),
+    row4: mirrored(n_sources[:5] + halves(("XNSO", "XNS", "XNSP"), 0), [],
+                   halves(("XNSP", "XNS", "XNSO"), 1) + n_sources[5:], "VSS", n_sources[0]),
 }
+# the resistors lie beyond the dummies, so they leave the unit rows centred
+row_ends = {row3: ([(resistors[0], False), (resistors[1], False)], [(resistors[2], False)])}
 for row, entries in table.items():
-    fill_row(row, entries)
+    fill_row(row, entries, *row_ends.get(row, ((), ())))
 placed.add(capacitor.path)
 
 missing = [device.path for device in devices if device.path not in placed]
