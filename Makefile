@@ -96,7 +96,7 @@ accuracy: setup gds
 CROSSINGS := ss_cold_high,ff_hot_low,ff_wcs,ss_bcs
 CROSSINGS_FLAGS ?=
 crossings: setup gds cosim
-	-signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode \
+	-signoff sim crossings/enndz_crossings.toml deadzone slip ota_loop startup loop ripple testmode mismatch \
 		--corner $(CROSSINGS) --samples 0 $(CROSSINGS_FLAGS) --out build/crossings
 
 # sweeps on the model outside CI, each corner with the parameters of a model bench run

@@ -6,8 +6,8 @@ below was shown with a failing case. The table keeps the fix and the test or run
 Rows R13 and R14 come from a second reading of the plan. Rows R15 to R21 come from the first circuit,
 rerun at ss_cold and ff_hot with probes on the pump's inner nodes, and from raw files that ngspice wrote
 from decks of ideal sources for the measurement package. Rows A1 to A10 come from a review of the plan as
-it was revised after those runs. Rows R22 and R23 come from a later review of the measurement package on
-raw files that ngspice wrote.
+it was revised after those runs. Rows C1 to C9 come from a rerun of the drawn core from a clean clone, a
+reading of its netlists and benches, and raw files that ngspice wrote for the measurement package.
 
 .. list-table::
    :header-rows: 1
@@ -168,26 +168,6 @@ raw files that ngspice wrote.
        kind.
      - test_utf8_title_is_read, test_ascii_file_cut_inside_its_last_value_fails,
        test_operating_point_ahead_of_the_transient_is_named
-   * - R22
-     - Two measurement faults gave a figure and no error. A raw file with an ASCII plot followed by a
-       binary plot was read as one plot, with the second plot's data under the first plot's names, and a
-       run saved from 30 ns counted its windows from its second REF edge, so the core bench read kpd 0
-       and Q(0) 11.5 fC where the answer is 95 uA and 1.5 fC.
-     - serious
-     - The reader takes the nearest data section of either kind and refuses lines between the variable
-       list and that section. The first REF edge is checked against the schedule's first edge (45 ns in
-       the slip bench) and the edge count against the schedule's.
-     - test_ascii_and_binary_plots_in_one_file_are_two_plots,
-       test_plot_without_a_data_section_is_not_merged_with_the_next,
-       test_core_run_saved_from_a_late_start_fails, each failing before its fix
-   * - R23
-     - A DC sweep was refused as "an DC transfer characteristic", a data section with more points than
-       the header's count failed with no reason, and so did an averaging window of zero width on repeated
-       time points.
-     - minor
-     - The errors name the plot found, the surplus points and the window without width.
-     - test_dc_sweep_is_refused_by_its_plot_name, test_more_points_than_the_header_count_fails,
-       test_window_on_repeated_time_points_has_no_width, each failing before its fix
    * - A1
      - With the bias inside the drawn core, a planted bias fault patches a schematic that no simulation of
        kind models uses, and ota_loop loses the cells it took from the configuration.
@@ -251,3 +231,74 @@ raw files that ngspice wrote.
      - minor
      - The off level is raised instead.
      - deadzone and mismatch benches
+   * - C1
+     - The loop bench read kpd 95.9 uA at tt where the deadzone bench read gains of 103 to 104 uA and the
+       core bench 108 uA on the same extracted core. The loop bench counted charge through VSSF only, so
+       the charge on the VCO load and the wiring, which the filter returns over about 75 ns, was lost from
+       two-window phases.
+     - serious
+     - The loop bench meters the charge into VCTRL with the VCO load on the metered side and reads the
+       fourth window of each phase. The core bench runs at the deadzone bench's tolerance, and the
+       deadzone bench prints kpd by the same definition.
+     - loop, core and deadzone benches; the three gains side by side in the README
+   * - C2
+     - The OTA drove about 105 uA by its ratios against a pump current of 104 to 111 uA, so DUMMY minus
+       CPOUT peaked at 117 to 176 mV in the testmode bench and 71 to 85 mV in the frequency bench, and
+       its quiescent current was 209 uA.
+     - serious
+     - One-stage folded cascode with class-AB drive from local common-mode feedback on its recycling
+       mirrors, drive in proportion to its bias, quiescent current at most 120 uA.
+     - rows dummy_tracking_testmode and dummy_tracking_frequency, ota_loop's drive figures, power row
+   * - C3
+     - Only the 40 mismatch samples at tt moved the output to 0.40 and 0.68 V, where the NMOS stack has
+       about 10 mV of margin at ss_cold and the OTA's output cascode 30 to 160 mV.
+     - serious
+     - Mismatch with nominal devices at every corner at 1.08 V, and the OTA loop at both ends of the
+       output range.
+     - rows mismatch_corners and ota_range
+   * - C4
+     - Both forced states ramped the output upward, so UP minus DN carried twice the current of the output
+       capacitance.
+     - minor
+     - Forced UP on a rising ramp and forced DN on a falling one.
+     - mismatch bench, test_mismatch_ramps_cancel_the_output_capacitance
+   * - C5
+     - The benches held CPOUT at the core's pin, so the loop gate and its charge were absent from the
+       dead-zone, offset, slip and mismatch figures.
+     - minor
+     - VCTRL is held behind the mux, the pump's real next stage, in the deadzone, frequency, slip,
+       mismatch, core and model benches.
+     - those benches
+   * - C6
+     - In the drawn NMOS row the unit that feeds the PMOS reference sat one pitch off the row's centroid.
+     - minor
+     - The NMOS reference diode, the unit that feeds the PMOS reference and the OTA's bias sink are split
+       into halves placed symmetrically about the axis.
+     - layout, DRC and LVS of the core, mismatch row
+   * - C7
+     - A raw file with an ASCII plot followed by a binary plot was read as one plot, and a run saved from
+       30 ns counted its windows from its second REF edge, so the core bench read kpd 0 and Q(0) 11.5 fC
+       where the answer is 95 uA and 1.5 fC. A DC sweep was refused as "an DC transfer characteristic",
+       and more data points than the header's count or an averaging window of repeated time points failed
+       with no reason.
+     - serious
+     - The reader takes the nearest data section of either kind and refuses lines between the variable
+       list and that section. The first REF edge is checked against the schedule's, and every error
+       names the fault.
+     - test_ascii_and_binary_plots_in_one_file_are_two_plots,
+       test_plot_without_a_data_section_is_not_merged_with_the_next,
+       test_core_run_saved_from_a_late_start_fails, test_dc_sweep_is_refused_by_its_plot_name,
+       test_more_points_than_the_header_count_fails, test_window_on_repeated_time_points_has_no_width,
+       each failing before its fix
+   * - C8
+     - A clean-clone CI run took 482 CPU minutes on a slower machine, which two cores could not finish in
+       CI's 120 minutes.
+     - serious
+     - CI's CPU time is counted in units of one deadzone run at tt on the same machine and kept within
+       10 percent, with new rows paid for by savings.
+     - CPU time of each bench from its ngspice process, recorded with each CI run
+   * - C9
+     - The crossings were run on the schematic with an earlier OTA and PFD, and without the mismatch bench.
+     - minor
+     - Rerun on the extracted core with the present blocks and the mismatch bench.
+     - make crossings, recorded in the README

@@ -152,10 +152,14 @@ short channel, with the drivers and sense stages in the level nearest the pump. 
 level the two halves are mirror images about the cell's vertical axis, and the drivers of each pair sit
 on the side of the pair that they drive. Nets between levels rise on Metal5. The pump sits on the axis.
 Its PMOS source units and the mirror's PMOS reference unit form one common-centroid row with the
-reference at the centre and a dummy at each end, the NMOS units a second row, and the switch pairs sit on
-the axis so that CPOUT and DUMMY leave on wires of equal length. The two gate wires of each pair are
-matched in length (51.2 um for UP and UPB, 90.2 um for DN and DNB), lie between their partner and a
-supply, and never run beside the other pair's wires. The pump table of the script is checked against
+reference at the centre and a dummy at each end. The NMOS source units form a second row, where the
+mirror's NMOS reference diode, the unit that feeds the PMOS reference and the OTA's bias sink are each
+drawn as two halves placed symmetrically about the axis, so every device whose current sets an output
+current has its centroid on the axis and a linear gradient along a row cancels in the UP/DN ratio. Their
+cascodes follow them in the row above. The switch pairs sit on the axis so that CPOUT and DUMMY leave on
+wires of equal length. The two gate wires of each pair are matched in length (47.8 um for UP and UPB,
+81.9 um for DN and DNB), lie between their partner and a supply, and never run beside the other pair's
+wires. The pump table of the script is checked against
 the schematic at every build. `make png` draws the picture above with layout/png.py, and layout/rules.py
 measures LU.b and the wide-line spacing rules on the GDS on its own (`make rules`, run in CI).
 
@@ -209,7 +213,8 @@ pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 Each bench is a plain ngspice deck under benches/. Decks that need charge write a raw file, and the
 measurement package (enndz_meas) integrates the pump current over windows centred on each REF edge at
 the IP, from half a period before the edge to half a period after it. Q(phi) is the net charge into
-CPOUT in one window. The first REF edge in the raw file must be the schedule's first edge (20 ns, or
+the output in one window. The pump's next stage is the loop gate, so every bench that holds the output
+holds VCTRL behind the mux and meters the current there. The first REF edge in the raw file must be the schedule's first edge (20 ns, or
 45 ns in the slip bench), so a run saved from a late start fails. The deadzone bench starts with one
 settling window at zero phase and then gives each phase one window. A second window of the same phase
 read within 0.01 fC of the first up to 10 ps and within 0.04 fC up to 200 ps at tt, ss_cold and ff_hot
@@ -217,15 +222,15 @@ read within 0.01 fC of the first up to 10 ps and within 0.04 fC up to 200 ps at 
 
 | bench | circuit | figures |
 |---|---|---|
-| loop | enndz into its filter, 0.5 pF VCO load | kpd = (Q(+100 ps) - Q(-100 ps)) / 200 ps, charge from the VSSF current |
-| deadzone | enndz_core and OTA, CPOUT held at 0.55 V, reltol = 1e-5 | dead-zone ratios at +-10 and +-2 ps, static phase offset, UP and DN gains and their balance, mean DUMMY minus CPOUT between pulses, switch-node excursions, gate edge, pulse skew, overlap, end shift and pump settling |
-| mismatch | enndz_core and OTA, forced UP then forced DN along a CPOUT ramp from 0.40 to 0.68 V | worst abs(Iup - Idn) over their mean |
+| loop | enndz into its filter, 0.5 pF VCO load, a meter between the mux and the filter node with the VCO load on the metered side, each phase held for four windows and the last read | kpd = (Q(+100 ps) - Q(-100 ps)) / 200 ps, charge into VCTRL |
+| deadzone | enndz_core, OTA and mux, VCTRL held at 0.55 V, reltol = 1e-5 | dead-zone ratios at +-10 and +-2 ps, static phase offset, UP and DN gains and their balance, mean DUMMY minus CPOUT between pulses, switch-node excursions, gate edge, pulse skew, overlap, end shift and pump settling |
+| mismatch | enndz_core, OTA and mux, forced UP along a VCTRL ramp from 0.40 to 0.68 V in 200 ns, then forced DN along the ramp back down, so the current into the output capacitance cancels in UP minus DN | worst abs(Iup - Idn) over their mean |
 | ripple | enndz, inputs in phase, filter from 0.55 V, pad at VSS through the kit's analog pad | in-cycle peak-to-peak on VCTRL, supply power with IREF |
-| frequency | enndz_core and OTA, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
+| frequency | enndz_core, OTA and mux, VCTRL held at 0.55 V, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
 | slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
 | testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V, test inputs from the controller in Icarus through d_cosim, bridges and sg13g2_buf_1 | pad against in-loop current, forced UP and DN in loop UP, loop DN, pad UP and pad DN tests read from the test pins, charge on leaving the last test |
-| ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC | phase margin and DC gain idle, sourcing and sinking 100 uA |
-| core | enndz_core alone (its own configuration) with the OTA, CPOUT held at 0.55 V, phases 0 and +-100 ps | kpd from the CPOUT current |
+| ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC, CPOUT at 0.40, 0.55 and 0.68 V | phase margin and DC gain idle, sourcing and sinking the pump current, quiescent current, drive with 50 mV of error |
+| core | enndz_core alone (its own configuration) with the OTA and mux, VCTRL held at 0.55 V, reltol = 1e-5, one settling window and one window a phase at 0 and +-100 ps | kpd and Q(0) from the VCTRL current |
 | startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
 | noise | pump and bias schematics with both sources steered into CPOUT, OTA, .noise | current noise density at 10 kHz and 1 MHz, an estimate for the clocked circuit |
 | model (command) | block runs of enndz_core and the OTA (zero phase and +-50 to +-200 ps, forced states at 0.55 V), the model in Icarus, a separate transistor run at +50 ps | model parameters, charge_error_pct |
