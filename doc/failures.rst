@@ -293,3 +293,19 @@ Stock flow settings
    routing, where its DRC report never sees it, so fill is placed just before detailed routing. The
    platform's routing tracks swap the x and y pitches, so the tracks follow the technology LEF (0.48 um
    in x, 0.42 um in y on Metal1 to Metal5).
+
+Class-AB OTA
+------------
+
+The recycling OTA drove about 105 uA by its ratios and drew 209 uA. It was rebuilt with local
+common-mode feedback on its recycling loads, which gives class-AB drive from the same folded cascode.
+
+Dummy node lagging CPOUT in the forced tests
+   With its output capacitors to VSS the new buffer held the frequency bench within 38 mV, but DUMMY
+   minus CPOUT still peaked at 141 mV (ss_cold) and 123 mV (ff_hot) in the testmode bench. The peaks
+   came at the start of each forced state into the pad and at the fall of TEST, where CPOUT steps by
+   60 to 100 mV through the pad's T-switch within a nanosecond while the pump's current on DUMMY steps by
+   100 uA. Adding 3 pF from CPOUT to DUMMY with the compensation still to VSS gave 80 and 59 mV. With the
+   compensation network returned to CPOUT (INP) instead of VSS the peaks fell to 50 and 46 mV, and with
+   2 pF more directly from CPOUT to DUMMY to 47 and 41 mV. INP is held by the loop, so the phase margin
+   stays at 64 to 67 degrees.
