@@ -28,9 +28,10 @@ xfilter vctrl 0 enndz_filter
 cvco vctrl 0 0.5p
 vpad pad 0 0
 
-* the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
-* gmin stepping alone converges
-.options noopiter
+* With the class-AB OTA no operating-point method converged at ss_cold, and the transient fallback drops
+* the initial conditions, so the filter started near 0 V. A 1 TOhm shunt on every node (0.55 pA, about
+* 1e-20 C in a window) lets gmin stepping converge.
+.options rshunt=1e12
 .ic v(vctrl)=0.55 v(xfilter.zero)=0.55
 .tran 50p {stop_time}
 .control

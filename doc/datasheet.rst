@@ -164,7 +164,7 @@ cells from their schematics. The runs are named below the table.
      -
      - extracted
    * - deadzone_up
-     - G(+10 ps) over the mean G from +50 to +200 ps, CPOUT at 0.55 V
+     - G(+10 ps) over the mean G from +50 to +200 ps, VCTRL held at 0.55 V behind the mux
      - 0.75 to 1.25
      - 0.978
      - 1.035
@@ -192,7 +192,7 @@ cells from their schematics. The runs are named below the table.
      -
      - extracted
    * - offset
-     - static phase offset, nominal devices, CPOUT at 0.55 V
+     - static phase offset, nominal devices, VCTRL at 0.55 V
      - -20 to 20 ps
      - 5.3
      - 0.9
@@ -206,7 +206,7 @@ cells from their schematics. The runs are named below the table.
      - 1.21
      - extracted
    * - mismatch
-     - worst abs(Iup - Idn) over their mean, CPOUT 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
+     - worst abs(Iup - Idn) over their mean, VCTRL 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
      - at most 6 %
      - 3.29
      -
@@ -261,6 +261,34 @@ cells from their schematics. The runs are named below the table.
      - 0.19
      - 0.31
      - extracted
+   * - mismatch_corners (project row)
+     - worst abs(Iup - Idn) over their mean, nominal devices, VCTRL 0.40 to 0.68 V, VDD 1.08 V
+     - at most 2 %
+     - @mc_tt@
+     - @mc_ss@
+     - @mc_ff@
+     - extracted
+   * - dummy_tracking_frequency (project row)
+     - peak of DUMMY minus CPOUT over the frequency bench's 120 cycles, FB 1 % slow and fast
+     - at most 50 mV
+     - @df_tt@
+     - @df_ss@
+     - @df_ff@
+     - extracted
+   * - dummy_tracking_testmode (project row)
+     - peak of DUMMY minus CPOUT through the controller's tests, their entry and exit
+     - at most 50 mV
+     - @dt_tt@
+     - @dt_ss@
+     - @dt_ff@
+     - extracted core, mux schematic
+   * - ota_range (project row)
+     - phase margin as ota_stability, CPOUT at 0.40 and 0.68 V
+     - at least 60 deg
+     - @or_tt@
+     - @or_ss@
+     - @or_ff@
+     - schematic
    * - model
      - model against transistors, charge per cycle at +50 ps
      - -10 to 10 %
@@ -297,7 +325,7 @@ cells from their schematics. The runs are named below the table.
      -
      - routed controller
    * - core_function (enndz_core configuration)
-     - kpd of the core alone, CPOUT at 0.55 V
+     - kpd of the core alone, VCTRL at 0.55 V behind the mux
      - 80 to 120 uA
      - 108.2
      - 111.0
@@ -531,14 +559,16 @@ Layout
 
 .. image:: enndz_core.png
 
-enndz_core is one cell of 258.8 by 140.4 um (0.036 mm2), drawn from the kit's parameterized cells by
+enndz_core is one cell of 262.2 by 137.1 um (0.036 mm2), drawn from the kit's parameterized cells by
 layout/enndz_core.py in KLayout's batch mode. The PFD sits above the pump in four levels whose halves
 are mirror images about the vertical axis, with the switch drivers of each pair on the side of the pair
-that they drive. The pump's PMOS and NMOS source units form two common-centroid rows with the mirror's
-reference units at the centre and a dummy at each end, and the switch pairs sit on the axis so that
-CPOUT and DUMMY leave on wires of equal length. The CI run of commit ca762ca found no DRC error and an
-LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own measurement of LU.b and the
-wide-line spacing rules passed.
+that they drive. The pump's PMOS and NMOS source units form two common-centroid rows with a dummy at each
+end. The PMOS reference unit sits at the centre of its row, and the NMOS reference diode, the unit that
+feeds the PMOS reference and the OTA's bias sink are each split into two halves placed symmetrically
+about the axis, so every device that sets an output current has its centroid on the axis. The switch
+pairs sit on the axis so that CPOUT and DUMMY leave on wires of equal length. The CI run of commit
+8405255 found no DRC error and an LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own
+measurement of LU.b and the wide-line spacing rules passed.
 
 Open items
 ----------

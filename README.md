@@ -116,7 +116,7 @@ from gmin stepping. That case stays as the row function_ss_high_supply.
 | enndz_cp | circuit/enndz_cp.sp | cascoded PMOS and NMOS sources of ten units each, two differential switch pairs, 2 pF dummy-node decoupling |
 | enndz_bias | circuit/enndz_bias.sp | cascode mirror from IREF, one unit of each pump device, 10 uA for the OTA |
 | enndz_core | circuit/enndz_core.sp | enndz_pfd, enndz_cp and enndz_bias with their wiring, drawn as one cell by layout/enndz_core.py |
-| enndz_ota | circuit/enndz_ota.sp | dummy-node buffer, one-stage folded cascode with current recycling (split NMOS input pair, 1 to 5 PMOS mirrors), output at the cascode node |
+| enndz_ota | circuit/enndz_ota.sp | dummy-node buffer, one-stage folded cascode with class-AB drive (split NMOS input pair, recycling loads with local common-mode feedback through rppd, output at the cascode node, output capacitors returned to CPOUT), drive in proportion to the bias current at OTA_BIAS |
 | enndz_filter | circuit/enndz_filter.sp | rppd 8 kOhm in series with 100 pF of cap_cmim, shunted by 10 pF |
 | enndz_mux | circuit/enndz_mux.sp | loop transmission gate and pad T-switch whose middle node is tied to DUMMY when off |
 | enndz | circuit/enndz.sp | the whole circuit with its top-level wire loads |
