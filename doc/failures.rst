@@ -309,3 +309,11 @@ Dummy node lagging CPOUT in the forced tests
    compensation network returned to CPOUT (INP) instead of VSS the peaks fell to 50 and 46 mV, and with
    2 pF more directly from CPOUT to DUMMY to 47 and 41 mV. INP is held by the loop, so the phase margin
    stays at 64 to 67 degrees.
+
+Loop bench started from an empty filter at ss_cold
+   With the new OTA no operating-point method converged for the whole circuit at ss_cold, and ngspice's
+   transient fallback dropped the initial conditions of the filter, so VCTRL started at 22 mV and the
+   pump charged it by about 4 uA for the whole run (kpd -34 uA in the first CI run of the new OTA). A
+   1 TOhm shunt on every node lets dynamic gmin stepping converge at every corner, at 1.32 V too, and
+   kpd reads 100.8 to 104.2 uA.
+
