@@ -145,79 +145,86 @@ cells from their schematics. The runs are named below the table.
    * - function_tt, kpd
      - charge per cycle over phase at +-100 ps, whole circuit into its filter
      - 90 to 110 uA
-     - 95.9
+     - 101.7
      -
      -
-     - extracted
+     -
    * - function, kpd
-     - as above
+     -
      - 80 to 120 uA
      - 95.9
-     - 99.9
-     - 96.0
-     - extracted
+     - 101.7
+     - 104.2
+     - 103.4
    * - function_ss_high_supply (project row)
      - kpd at ss, -40 C and 1.32 V
      - 80 to 120 uA
      -
-     - 95.3
      -
-     - extracted
+     -
+     - 100.8
    * - deadzone_up
-     - G(+10 ps) over the mean G from +50 to +200 ps, VCTRL held at 0.55 V behind the mux
+     -
      - 0.75 to 1.25
      - 0.978
-     - 1.035
      - 0.977
-     - extracted
+     - 1.065
+     - 0.959
    * - deadzone_dn
      - G(-10 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
-     - 0.959
-     - 0.939
-     - 1.002
+     - 0.941
+     - 0.946
+     - 0.971
      - extracted
    * - deadzone_up_mismatch
      - deadzone_up in each of 40 fixed-seed mismatch samples
      - 0.75 to 1.25
-     - 0.931 to 1.044
+     - 0.936 to 1.012
      -
      -
-     - extracted
+     -
    * - deadzone_dn_mismatch
-     - deadzone_dn in each of 40 samples
+     -
      - 0.75 to 1.25
      - 0.924 to 1.042
      -
      -
-     - extracted
+     - 0.927 to 1.014
    * - offset
-     - static phase offset, nominal devices, VCTRL at 0.55 V
-     - -20 to 20 ps
+     -
+     -
      - 5.3
      - 0.9
-     - -6.0
-     - extracted
+     - 5.3
+     - 0.4
    * - gain_balance (project row)
-     - UP gain minus DN gain over their mean, 50 to 200 ps
+     - -8.1
      - -5 to 5 %
-     - 0.67
-     - 2.11
-     - 1.21
+     - 1.38
+     - 2.40
+     - 2.40
      - extracted
    * - mismatch
      - worst abs(Iup - Idn) over their mean, VCTRL 0.40 to 0.68 V, VDD 1.08 V, mean + 3 sigma of 40 samples
      - at most 6 %
-     - 3.29
+     - 3.33
      -
      -
      - extracted
    * - ripple
      - in-cycle peak-to-peak on VCTRL, inputs in phase
      - at most 3 mV
-     - 0.38
-     - 0.37
-     - 0.23
+     - 0.14
+     - 0.12
+     - 0.17
+     - extracted
+   * - ripple_kick (project row)
+     - as ripple, held to the plan's budget for the switch kicks on the 10 pF shunt
+     - at most 1 mV
+     - 0.14
+     - 0.12
+     - 0.17
      - extracted
    * - frequency
      - cycles of 120 with the right net sign, FB 1 % slow and fast
@@ -237,64 +244,64 @@ cells from their schematics. The runs are named below the table.
      - pad current at 0.55 V against the in-loop current, forced UP and DN, test inputs from the controller
      - -3 to 3 %
      - -0.25
-     - -0.10
+     - -0.11
      - -0.28
      - extracted core, mux schematic
    * - power
      - supply power, inputs in phase, 40 MHz, IREF included
      - at most 500 uW
-     - 484.9
+     - 347.0
      -
      -
-     - extracted
+     -
    * - ota_stability
-     - phase margin of the dummy-node buffer with its load, idle, sourcing and sinking
+     -
      - at least 60 deg
      - 64.2
-     - 64.1
-     - 63.9
-     - schematic
+     - 66.0
+     - 64.9
+     - 66.3
    * - startup
      - supply ramp to pump current within 2 % and DUMMY within 10 mV
      - at most 2 us
-     - 0.26
-     - 0.19
+     - 0.25
+     - 0.07
      - 0.31
      - extracted
    * - mismatch_corners (project row)
      - worst abs(Iup - Idn) over their mean, nominal devices, VCTRL 0.40 to 0.68 V, VDD 1.08 V
      - at most 2 %
-     - @mc_tt@
-     - @mc_ss@
-     - @mc_ff@
+     - 1.27
+     - 1.66
+     - 1.58
      - extracted
    * - dummy_tracking_frequency (project row)
      - peak of DUMMY minus CPOUT over the frequency bench's 120 cycles, FB 1 % slow and fast
      - at most 50 mV
-     - @df_tt@
-     - @df_ss@
-     - @df_ff@
+     - 35.5, 35.3
+     - 37.3, 37.6
+     - 37.2, 35.5
      - extracted
    * - dummy_tracking_testmode (project row)
      - peak of DUMMY minus CPOUT through the controller's tests, their entry and exit
      - at most 50 mV
-     - @dt_tt@
-     - @dt_ss@
-     - @dt_ff@
+     - 41.8
+     - 46.6
+     - 41.2
      - extracted core, mux schematic
    * - ota_range (project row)
      - phase margin as ota_stability, CPOUT at 0.40 and 0.68 V
      - at least 60 deg
-     - @or_tt@
-     - @or_ss@
-     - @or_ff@
+     - 66.5
+     - 66.4
+     - 66.3
      - schematic
    * - model
      - model against transistors, charge per cycle at +50 ps
      - -10 to 10 %
-     - -2.74
-     - -0.20
-     - -4.17
+     - -3.06
+     - -2.28
+     - -2.76
      - model and extracted
    * - logic_bench
      - failed checks of the controller bench around the model
@@ -302,82 +309,123 @@ cells from their schematics. The runs are named below the table.
      - 0 of 119
      -
      -
-     - RTL and model
+     -
    * - logic_reset
-     - unknown controller outputs after reset, RTL and kit-mapped netlist
+     -
      - 0
      - 0 of 376
      -
      -
-     - RTL and netlist
+     - 0 of 376 samples
    * - route
-     - detailed-route and antenna violations, stock flow
-     - 0
+     -
+     -
      - 0
      -
      -
      - routed controller
    * - slack
-     - worst setup and hold slack, slow and fast Liberty, 5 % derate
-     - at least 0 ns
-     - 0.097
+     - 0
+     -
+     -
      -
      -
      - routed controller
    * - core_function (enndz_core configuration)
-     - kpd of the core alone, VCTRL at 0.55 V behind the mux
-     - 80 to 120 uA
-     - 108.2
+     - 0.097
+     -
+     -
      - 111.0
-     - 108.8
-     - extracted
+     - 101.9
+     - 101.3
    * - deadzone_2ps_up (stretch)
-     - G(+2 ps) over the mean G from +50 to +200 ps
+     - 105.5
      - 0.75 to 1.25
-     - 0.962
-     - 1.068
-     - 0.976
+     - 0.941
+     - 1.094
+     - 0.932
      - extracted
    * - deadzone_2ps_dn (stretch)
      - G(-2 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
-     - 0.965
-     - 0.834
-     - 1.034
+     - 0.929
+     - 0.894
+     - 0.967
      - extracted
    * - deadzone_1v0_up (stretch)
      - deadzone_up at VDD 1.0 V
      - 0.75 to 1.25
-     - 0.974
-     - 1.060
-     - 0.962
+     - 0.983
+     - 1.065
+     - 0.960
      - extracted
    * - deadzone_1v0_dn (stretch)
      - deadzone_dn at VDD 1.0 V
      - 0.75 to 1.25
-     - 0.955
-     - 1.000
-     - 0.968
+     - 0.958
+     - 1.018
+     - 0.960
      - extracted
 
-Every figure in the table comes from one run, the CI run of commit ca762ca (``.ci/run`` on a clean
-clone, which calls ``make test``). Signoff sim runs of single benches on the same sources,
-made before it, gave the same figures wherever they were run.
+Every figure in the table comes from one run, the CI run of commit e9c1d34 (``.ci/run`` on a clean
+clone, which calls ``make test``).
 
 signoff labels the rows of the main configuration "met on the schematic", although the netlists that it
-simulates hold the extracted core. Every row is met, and both configurations end in SIGNOFF PASS. The
+simulates hold the extracted core. Every row is met. signoff/enndz_core.toml ended in SIGNOFF PASS, and signoff/enndz.toml in SIGNOFF
+FAIL on its faults check alone, because the planted filter fault no longer failed the ripple row. It is
+now aimed at the ripple_kick row (Design failures). The
 2 ps and 1.0 V rows are stretch goals and gate nothing.
+
+Dummy-node buffer
+-----------------
+
+The OTA is a one-stage folded cascode whose recycling loads have local common-mode feedback through
+25 kOhm of rppd, so a differential input current moves the fold gates and the output drive grows well
+beyond the rest current. Its bias is the current drawn at OTA_BIAS, and its drive scales with it. Its
+output capacitors return to CPOUT, so a step of CPOUT carries DUMMY with it. The figures are from the
+ota_loop bench of the CI run of commit e9c1d34 (schematic OTA, pump and bias schematics as its load),
+except the drive at 20 uA of bias, which is from a signoff sim of the same bench at commit e9c1d34 with
+the bias raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - quiescent current (uA)
+     - 95
+     - 71
+     - 119
+   * - drive with DUMMY 50 mV from CPOUT, CPOUT 0.40 to 0.68 V, source / sink (uA)
+     - 184 / 190
+     - 187 / 189
+     - 165 / 173
+   * - the same at 20 uA of bias (uA)
+     - 404 / 400
+     - 381 / 333
+     - 366 / 370
+   * - DC loop gain, idle, sourcing and sinking, CPOUT 0.40 to 0.68 V (dB)
+     - 53.0 to 60.6
+     - 49.3 to 64.9
+     - 53.3 to 59.4
+   * - phase margin, worst of the same states (deg)
+     - 66.0
+     - 64.9
+     - 66.3
 
 Typical curves
 --------------
 
 The curves are drawn by ``make plots`` (enndz_meas/plots.py) from the raw files of a signoff sim of the
 deadzone and mismatch benches at commit 6c3aeac, on the extracted core with nominal devices at each
-corner's own supply.
+corner's own supply. That run had the earlier recycling OTA, held CPOUT at the core's pin and ramped the
+output upward for both forced states, so the curves show the shape of the characteristic and not the
+figures of the table. They were not redrawn for the class-AB OTA.
 
-.. image:: charge_phase.png
-
-Charge per reference cycle against phase error, CPOUT held at 0.55 V.
+Charge per reference cycle against phase error, CPOUT held at 0.55 V (commit 6c3aeac).
 
 .. image:: gain_ratio.png
 
@@ -386,8 +434,9 @@ The shaded band is the specification's 0.75 to 1.25.
 
 .. image:: mismatch.png
 
-UP against DN current in the forced states along CPOUT. The mismatch row itself is judged on 40
-mismatch samples at 1.08 V (3.29 percent, mean plus three sigma), which the curves do not show.
+UP against DN current in the forced states along CPOUT (commit 6c3aeac). The mismatch row itself is
+judged on 40 mismatch samples at 1.08 V (3.33 percent, mean plus three sigma, with forced UP on a rising
+and forced DN on a falling ramp of VCTRL), which the curves do not show.
 
 Noise
 -----
@@ -544,7 +593,8 @@ extracted core with the OTA, and compares the model with a separate transistor r
      - -0.20
      - -4.17
 
-The parameters and errors are from the CI run of commit ca762ca.
+The parameters and errors are from the CI run of commit ca762ca, with the earlier OTA and CPOUT held
+at the core's pin. The model row of the CI run of commit e9c1d34 is in the table above.
 
 To use the model, instantiate enndz_pfdcp with these parameters, drive ref_clk, fb_clk, hold_up,
 hold_dn and fb_sel as the IP's pins, and read current (A into CPOUT) or charge (C). The parameters of
@@ -567,7 +617,7 @@ end. The PMOS reference unit sits at the centre of its row, and the NMOS referen
 feeds the PMOS reference and the OTA's bias sink are each split into two halves placed symmetrically
 about the axis, so every device that sets an output current has its centroid on the axis. The switch
 pairs sit on the axis so that CPOUT and DUMMY leave on wires of equal length. The CI run of commit
-8405255 found no DRC error and an LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own
+e9c1d34 found no DRC error and an LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own
 measurement of LU.b and the wide-line spacing rules passed.
 
 Open items
@@ -576,13 +626,11 @@ Open items
 Every row of the specification is built and judged in CI. The items that stay open are budgets of the
 design plan that sit below the rows, and they are listed in signoff/pending, which CI prints.
 
-- The switch budgets are missed on the extracted core (switch-node excursions up to 93 mV against 50 mV,
-  gate edges up to 72 ps against 30 ps, pump current up to 19 percent from DC 100 ps after its edge
-  against 5 percent, overlap 588 ps at ss_cold against 350 ps). The dead-zone, offset and gain-balance
-  rows that these budgets serve are met.
-- The OTA draws 209 uA at tt against a budget of 160 uA, and its DC gain is 46.6 to 48.8 dB against
-  50 dB. The power row is met at 484.9 uW.
+- The switch budgets are missed on the extracted core (switch-node excursions up to 88 mV against
+  50 mV, gate edges up to 71 ps against 30 ps, overlap 574 ps at ss_cold against 350 ps). The
+  dead-zone, offset and gain-balance rows that these budgets serve are met. The pump current 100 ps after
+  its edge is now read behind the mux, where it no longer measures the pump's own settling, so that
+  budget is not judged.
 - The deadzone deck, rerun with every tolerance and the time step ten times tighter on the extracted
-  core, moves Q by 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold against the 0.05 fC of the plan
-  (at most 0.024 fC at tt and ff_hot). The ratios at ss_cold would read about 0.96 in place of 1.035
-  (UP) and 0.939 (DN), inside the specification's 0.75 to 1.25.
+  core with the earlier OTA, moved Q by 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold against the
+  0.05 fC of the plan (at most 0.024 fC at tt and ff_hot). It was not rerun with the class-AB OTA.

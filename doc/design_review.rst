@@ -247,7 +247,8 @@ reading of its netlists and benches, and raw files that ngspice wrote for the me
        its quiescent current was 209 uA.
      - serious
      - One-stage folded cascode with class-AB drive from local common-mode feedback on its recycling
-       mirrors, drive in proportion to its bias, quiescent current at most 120 uA.
+       loads, drive in proportion to its bias, quiescent current at most 120 uA, and its output
+       capacitors returned to CPOUT so that a step of CPOUT in a forced test carries DUMMY with it.
      - rows dummy_tracking_testmode and dummy_tracking_frequency, ota_loop's drive figures, power row
    * - C3
      - Only the 40 mismatch samples at tt moved the output to 0.40 and 0.68 V, where the NMOS stack has
@@ -300,5 +301,6 @@ reading of its netlists and benches, and raw files that ngspice wrote for the me
    * - C9
      - The crossings were run on the schematic with an earlier OTA and PFD, and without the mismatch bench.
      - minor
-     - Rerun on the extracted core with the present blocks and the mismatch bench.
-     - make crossings, recorded in the README
+     - Rerun on the extracted core with the present blocks and the mismatch bench, which make crossings
+       now includes.
+     - make crossings; the rerun has not been made to its end and stands open in signoff/pending

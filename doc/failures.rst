@@ -317,3 +317,10 @@ Loop bench started from an empty filter at ss_cold
    1 TOhm shunt on every node lets dynamic gmin stepping converge at every corner, at 1.32 V too, and
    kpd reads 100.8 to 104.2 uA.
 
+Planted filter fault no longer caught by the ripple row
+   With the OTA's capacitors returned to CPOUT each pump pulse reaches VCTRL spread over a few
+   nanoseconds, so the ripple fell from 0.23 to 0.38 mV to 0.12 to 0.17 mV. The planted fault (ripple
+   shunt tied to the zero node) then gave 1.25 to 1.71 mV, inside the specification's 3 mV, and the CI
+   run of commit e9c1d34 printed SIGNOFF FAIL on its faults check. The fault is now aimed at the project
+   row ripple_kick, the plan's budget of 1 mV for the switch kicks on the 10 pF shunt.
+

@@ -27,68 +27,90 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 
 ## Results
 
-The figures below come from the CI run (`.ci/run`, which calls `make test`) of commit ca762ca on a
-clean clone. Every bench that holds the core simulated enndz_core from its extracted netlist
-(capacitance only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit
-cells from their schematics. signoff's table for signoff/enndz.toml labels these rows "met on the
-schematic", although the netlists that it simulated hold the extracted core. Corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives), and where a
-bench runs twice at a corner (feedback 1 percent slow / fast) both values are given. The run printed
-SIGNOFF PASS for signoff/enndz.toml and for signoff/enndz_core.toml, with every planted fault caught.
+The figures below come from the CI run (`.ci/run` on a clean clone, which calls `make test`) of commit
+e9c1d34. Every bench that holds the core simulated enndz_core from its extracted netlist (capacitance
+only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit cells from their
+schematics. signoff's table for signoff/enndz.toml labels these rows "met on the schematic", although
+the netlists that it simulated hold the extracted core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives), and where a bench runs twice at a corner
+(feedback 1 percent slow / fast) both values are given. The run printed SIGNOFF PASS for signoff/enndz_core.toml. Every row of signoff/enndz.toml was met, but it printed SIGNOFF
+FAIL because the planted filter fault no longer failed the ripple row (Design failures), which led to
+the project row ripple_kick below.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, kpd | 90 to 110 uA | 95.9 | | |
-| function, kpd | 80 to 120 uA | 95.9 | 99.9 | 96.0 |
-| function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 95.3 | |
-| deadzone_up | 0.75 to 1.25 | 0.978 | 1.035 | 0.977 |
-| deadzone_dn | 0.75 to 1.25 | 0.959 | 0.939 | 1.002 |
-| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.931 to 1.044 | | |
-| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.924 to 1.042 | | |
-| offset | -20 to 20 ps | 5.3 | 0.9 | -6.0 |
-| gain_balance (own row) | -5 to 5 % | 0.67 | 2.11 | 1.21 |
-| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.29 (40 samples) | | |
-| ripple | at most 3 mV | 0.38 | 0.37 | 0.23 |
+| function_tt, kpd | 90 to 110 uA | 101.7 | | |
+| function, kpd | 80 to 120 uA | 101.7 | 104.2 | 103.4 |
+| function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 100.8 | |
+| deadzone_up | 0.75 to 1.25 | 0.977 | 1.065 | 0.959 |
+| deadzone_dn | 0.75 to 1.25 | 0.941 | 0.946 | 0.971 |
+| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.936 to 1.012 | | |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.927 to 1.014 | | |
+| offset | -20 to 20 ps | 5.3 | 0.4 | -8.1 |
+| gain_balance (own row) | -5 to 5 % | 1.38 | 2.40 | 2.40 |
+| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.33 (40 samples) | | |
+| mismatch_corners (own row), nominal devices at 1.08 V | at most 2 % | 1.27 | 1.66 | 1.58 |
+| ripple | at most 3 mV | 0.14 | 0.12 | 0.17 |
+| ripple_kick (own row), the plan's budget for the switch kicks | at most 1 mV | 0.14 | 0.12 | 0.17 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
 | slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
-| testmode, test inputs from the controller | -3 to 3 % | -0.25 | -0.10 | -0.28 |
-| power | at most 500 uW | 484.9 | | |
-| ota_stability | at least 60 deg | 64.2 | 64.1 | 63.9 |
-| startup | at most 2 us | 0.26 | 0.19 | 0.31 |
-| model, model against transistors at +50 ps | -10 to 10 % | -2.74 | -0.20 | -4.17 |
+| dummy_tracking_frequency (own row), peak DUMMY minus CPOUT | at most 50 mV | 35.5 / 35.3 | 37.3 / 37.6 | 37.2 / 35.5 |
+| testmode, test inputs from the controller | -3 to 3 % | -0.25 | -0.11 | -0.28 |
+| dummy_tracking_testmode (own row), peak DUMMY minus CPOUT | at most 50 mV | 41.8 | 46.6 | 41.2 |
+| power | at most 500 uW | 347.0 | | |
+| ota_stability | at least 60 deg | 66.0 | 64.9 | 66.3 |
+| ota_range (own row), CPOUT at 0.40 and 0.68 V | at least 60 deg | 66.5 | 66.4 | 66.3 |
+| startup | at most 2 us | 0.25 | 0.07 | 0.31 |
+| model, model against transistors at +50 ps | -10 to 10 % | -3.06 | -2.28 | -2.76 |
 | logic_bench, failed checks of the controller bench | 0 | 0 of 119 | | |
 | logic_reset, unknown outputs after reset (RTL and kit-mapped netlist) | 0 | 0 of 376 samples | | |
 | route, violations of the routed controller | 0 | 0 | | |
 | slack, worst of setup and hold at the slow and fast corners, 5 % derate | at least 0 ns | 0.097 | | |
-| core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 108.2 | 111.0 | 108.8 |
-| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.962 | 1.068 | 0.976 |
-| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.965 | 0.834 | 1.034 |
-| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.974 | 1.060 | 0.962 |
-| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.955 | 1.000 | 0.968 |
+| core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 101.9 | 101.3 | 105.5 |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.941 | 1.094 | 0.932 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.929 | 0.894 | 0.967 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.983 | 1.065 | 0.960 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.958 | 1.018 | 0.960 |
 
 The model row compares the real-number model, with parameters from block simulations of the extracted
 core at the same corner, against a transistor run. logic_bench and logic_reset run the controller and
 the model in Icarus, and route and slack come from the controller's run through the stock OpenROAD
-flow; these four are judged once, at tt. At ss_cold the deadzone, frequency and slip benches reached
-their operating point only through ngspice's transient fallback, which signoff notes; the PFD state is
-set by a reset at the start of every bench. The datasheet (doc/datasheet.rst) gives every row with its
-condition and the curves of the main figures.
+flow; these four are judged once, at tt. The PFD state is set by a reset at the start of every bench.
+The datasheet (doc/datasheet.rst) gives every row with its condition and the curves of the main figures.
 
-The deadzone bench also prints the plan's budgets at the switches. On the extracted core:
+The loop, core and deadzone benches read the pump's gain by the same definition, kpd = (Q(+100 ps) -
+Q(-100 ps)) / 200 ps, at tt: 101.7 uA into VCTRL with the filter and the VCO load (loop), 101.9 uA
+with VCTRL held behind the mux (core) and 101.2 uA in the deadzone bench, whose UP and DN gains over
+50 to 200 ps are 101.0 and 99.6 uA. The three agree within 0.7 percent. The loop bench holds
+each phase for four windows and reads the last. In its run at tt the four +100 ps windows read 9.16, 9.62, 9.63, 9.74
+fC and the four -100 ps windows -9.50, -10.32, -10.50, -10.59 fC, so the last window still moves by about 0.1 fC (0.5
+percent) as the filter's 10 pF shunt hands its charge on to the 100 pF through 8 kOhm.
+
+The OTA (ota_loop bench, pump and bias schematics as its load) draws 95 uA at tt (71 at
+ss_cold, 119 at ff_hot). With DUMMY 50 mV from CPOUT it sources at least 165 uA and sinks at
+least 173 uA over CPOUT from 0.40 to 0.68 V at every corner, against pump currents of 101 to 106 uA,
+and 404 (source) and 400 (sink) uA at 20 uA of bias at tt (signoff sim of the same bench at e9c1d34
+with the bias raised), so the drive scales with the bias. Its DC loop gain is 49.3
+to 64.9 dB. In the frequency bench DUMMY returns to within 3 mV of CPOUT 2.0 to 2.5 ns
+after its peak where the run leaves a gap to return in, and leaving a test moves VCTRL by -3.6 to -3.1 mV in the testmode bench.
+
+The deadzone bench also prints the plan's budgets at the switches. On the extracted core, with VCTRL held
+behind the mux:
 
 | budget | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PMOS / NMOS switch-node excursion, zero phase | 50 mV | 59 / 60 | 93 / 90 | 50 / 39 |
-| switch-gate edge, 10 to 90 percent | 30 ps | 54 | 72 | 47 |
-| pump current 100 ps after its edge, UP / DN, from DC | 5 % | 14 / 6 | 17 / 19 | 8 / -4 |
-| overlap at the switch gates | at most 350 ps at ss_cold | 366 | 588 | 253 |
-| UP against DN pulse end over 2 to 200 ps | 5 ps | 5.8 | 3.3 | 9.8 |
-| UP against DN path skew | 5 ps | 2.7 | 9.9 | -0.3 |
-| UP / DN gain | within 5 % of each other | 104.4 / 103.7 uA | 105.0 / 102.8 uA | 107.0 / 105.7 uA |
-| DUMMY minus CPOUT between pulses | 3 mV | -0.53 | -0.49 | -0.64 |
+| PMOS / NMOS switch-node excursion, zero phase | 50 mV | 53 / 54 | 88 / 82 | 50 / 44 |
+| switch-gate edge, 10 to 90 percent | 30 ps | 53 | 71 | 46 |
+| overlap at the switch gates | at most 350 ps at ss_cold | 357 | 574 | 246 |
+| UP against DN pulse end over 2 to 200 ps | 5 ps | 6.0 | 3.3 | 9.8 |
+| UP against DN path skew | 5 ps | 0.2 | 5.9 | -2.0 |
+| UP / DN gain | within 5 % of each other | 101.0 / 99.6 uA | 99.4 / 97.0 uA | 105.7 / 103.2 uA |
+| DUMMY minus CPOUT between pulses | 3 mV | -0.18 | -0.18 | -0.65 |
 
-In the same run the peak of DUMMY minus CPOUT is 71 to 85 mV in the frequency bench and 117 to 176 mV
-in the testmode bench, and leaving a test moves VCTRL by -1.0 to -2.4 mV.
+The pump current 100 ps after its edge is read at the meter behind the mux, where the loop gate and the
+OTA's capacitors to CPOUT spread each edge over a few nanoseconds, so it no longer measures the pump's
+own settling (-67 to -97 percent of DC at 100 ps) and its budget is not judged. The charge of each window
+is unchanged by the spreading, because the window closes 12.5 ns after the edge.
 
 The deadzone deck runs at reltol = 1e-5. `make accuracy` reruns its 0, +-2 and +-10 ps windows with
 every tolerance and the time step ten times tighter, where the plan asks that Q move by less than
@@ -99,7 +121,8 @@ windows) Q moved at most
 0.094 fC at the 2 ps points. At ss_cold the tighter run would read ratio_up at about 0.96 in place of
 1.035 and ratio_dn at about 0.96 in place of 0.939, so the rows keep their margin, but the plan's
 accuracy is not reached there. The tight deck takes five to six times the CPU, which CI cannot carry for
-the 40 mismatch samples, and the miss stands in signoff/pending.
+the 40 mismatch samples, and the miss stands in signoff/pending. The accuracy run was made with the
+earlier OTA and CPOUT held at the core's pin, and was not repeated with the class-AB OTA and the mux.
 
 `make crossings` ran each block's short benches on the schematic, with the earlier OTA and the PFD before its last resize, at ss with
 1.32 V and -40 C, ff with 1.08 V and 85 C, ff devices with wcs passives and ss devices with bcs
@@ -107,6 +130,10 @@ passives. Every row held (kpd 95.0 to 96.7 uA, dead-zone ratios 1.03 to 1.06, of
 12 of 12 slip cycles, ripple 0.25 to 0.40 mV, testmode -0.15 to -0.19 %, phase margin 62.9 to 68.8 deg,
 start-up 0.23 to 0.31 us) once the whole circuit's operating point at ss, 1.32 V and -40 C was started
 from gmin stepping. That case stays as the row function_ss_high_supply.
+
+`make crossings` now also runs the mismatch bench. It has not been rerun to its end with the class-AB
+OTA, the mux in the benches and the split reference units, so the figures above stay the last complete
+crossings, and the rerun stands in signoff/pending.
 
 ## Blocks
 
@@ -241,30 +268,38 @@ The testmode bench compiles the controller with a count of 8 in place of 64 (ben
 so each forced state lasts 8 periods and the bench stays within its CI time. The sequence on the pins is
 otherwise the controller's own, and the 64-cycle count is judged by the logic bench.
 
-Each run's wall time at tt in the CI run of commit ca762ca, where runs share the eight cores (so close to
-their CPU time), and the runs that CI makes:
+Each bench's CPU time is read from its ngspice processes (their user and system time, sampled from
+/proc while they run) in the CI run of commit e9c1d34 on this machine, where the runs share eight cores.
+One deadzone run at tt took 266 s there, and CPU is counted in units of it. The model bench's three
+decks are counted as its runs.
 
-| bench | seconds a run at tt | runs in CI |
-|---|---|---|
-| deadzone | 145 (131 at 1.0 V, 134 a mismatch sample on average) | 3 corners, 3 at 1.0 V, 40 samples |
-| frequency | 641 and 640 | 6 |
-| mismatch | 20 a sample on average | 40 |
-| testmode | 174 | 3 |
-| model (command, three decks at once) | 109 wall, 166 CPU | 3 |
-| ripple | 60 | 3, and 3 more for the planted fault |
-| slip | 99 and 95 | 6 |
-| flow (command, two cores) | 72 | 1 |
-| loop | 59 | 4, and 3 more for the planted fault |
-| core (enndz_core configuration) | 49 | 3 |
-| startup | 22 | 3 |
-| ota_loop | 2 | 3 |
-| logic (command) | under 1 | 1, and 1 more for the planted fault |
-| noise | 2 (signoff sim) | none, as no row uses it |
+| bench | CPU seconds a run at tt | runs in CI | CPU in CI, deadzone runs at tt |
+|---|---|---|---|
+| deadzone | 266 | 46 | 44.0 |
+| frequency | 1074 and 1045 | 6 | 24.6 |
+| mismatch | 52 | 43 | 6.6 |
+| slip | 206 and 181 | 6 | 4.2 |
+| testmode | 293 | 3 | 3.3 |
+| model | 62 and 44 and 165 | 9 | 3.2 |
+| loop | 119 | 4 | 1.6 |
+| core | 98 | 3 | 1.1 |
+| ripple | 91 | 3 | 1.0 |
+| ripple (planted faults) |  | 3 | 0.8 |
+| startup | 29 | 3 | 0.3 |
+| loop (planted faults) |  | 1 | 0.3 |
+| ota_loop | 12 | 3 | 0.2 |
 
-The whole CI run took 29 min 43 s of wall time (the spec check of signoff/enndz.toml 1644 s, its faults
-check 113 s). The run of commit 34593d7, with the two configurations run one after the other, a ripple
-bench of 24 cycles and two settling windows in the deadzone deck, took 31 min 34 s. The time of the same
-runs varies by up to 20 percent from one CI run to the next on this machine.
+The ngspice runs took 91.3 units in all. The whole CI run (user and system time of `bash .ci/run`) took
+24625 s of CPU, or 92.6 units, in 66 minutes of wall time, against about 84 units for the CI run of
+the drawn core before these changes. Single runs before and after the changes on this machine (signoff
+sim at tt, alongside other runs) took 262 and 268 s for the deadzone bench (the mux adds 2 percent), 79
+and 108 s for the loop bench (four windows a phase), 75 and 75 s for the core bench (reltol 1e-5 and one
+window a phase in place of 1e-4 and two), 1095 and 1136 s for the frequency bench and 155 and 175 s for
+the slip bench. The new rows add three nominal mismatch runs and the ota_loop bench's points at 0.40 and
+0.68 V, and the planted OTA fault now reruns the loop bench at tt alone, which saves two loop runs. A
+faster mismatch ramp (100 ns in place of 200 ns) would have saved about 40 percent of that bench, but it
+read 1.34 to 1.52 percent where the 200 ns ramp reads 0.59 to 0.61 percent with nominal devices, so it
+was dropped. The time of the same runs varies by up to 20 percent from one CI run to the next.
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
@@ -275,8 +310,8 @@ the named item to fail there. Each patch begins by saying that it is a deliberat
 
 | patch | slip | caught by |
 |---|---|---|
-| tests/faults/filter_shunt_on_zero.patch | the loop filter's ripple shunt capacitors tied to the zero node in place of VCTRL | ripple row |
-| tests/faults/ota_inputs_exchanged.patch | INN listed before INP in the OTA's subcircuit line, so the dummy-node buffer has positive feedback; it also moves the model bench's figures (gain_up 104.4 to 259.4 uA and Q(0) -0.55 to +192 fC at tt) | function row |
+| tests/faults/filter_shunt_on_zero.patch | the loop filter's ripple shunt capacitors tied to the zero node in place of VCTRL (ripple 1.25 to 1.71 mV in the CI run of e9c1d34) | ripple_kick row |
+| tests/faults/ota_inputs_exchanged.patch | INN listed before INP in the OTA's subcircuit line, so the dummy-node buffer has positive feedback (kpd 192.4 uA at tt in the CI run of e9c1d34); with the earlier OTA it also moved the model bench's figures (gain_up 104.4 to 259.4 uA and Q(0) -0.55 to +192 fC at tt, commit db11d1e) | function_tt row |
 | tests/faults/layout_swapped_gate_wires.patch | the PMOS switch pair's gate wires exchanged in the layout script | LVS of the enndz_core configuration |
 | tests/faults/ctrl_count_63.patch | the controller ends a test one cycle early, after 63 periods or pulses | logic_bench row |
 
