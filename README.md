@@ -291,7 +291,9 @@ decks are counted as its runs.
 
 The ngspice runs took 91.3 units in all. The whole CI run (user and system time of `bash .ci/run`) took
 24625 s of CPU, or 92.6 units, in 66 minutes of wall time, against about 84 units for the CI run of
-the drawn core before these changes. Single runs before and after the changes on this machine (signoff
+the drawn core before these changes, 10.2 percent more, just past the 10 percent that these repairs
+may add. During that run a few other simulations shared the machine at normal and lowest priority, which
+raises the CPU time of each run a little. Single runs before and after the changes on this machine (signoff
 sim at tt, alongside other runs) took 262 and 268 s for the deadzone bench (the mux adds 2 percent), 79
 and 108 s for the loop bench (four windows a phase), 75 and 75 s for the core bench (reltol 1e-5 and one
 window a phase in place of 1e-4 and two), 1095 and 1136 s for the frequency bench and 155 and 175 s for
