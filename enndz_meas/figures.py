@@ -81,8 +81,8 @@ def kpd(charges):
     return (charges[100e-12] - charges[-100e-12]) / 200e-12
 
 
-def loop_figures(time, ref, current, phases=s.LOOP_PHASES):
-    return {"kpd_ua": kpd(phase_charges(time, ref, current, phases)) * 1e6}
+def loop_figures(time, ref, current):
+    return {"kpd_ua": kpd(phase_charges(time, ref, current, s.LOOP_PHASES)) * 1e6}
 
 
 def core_figures(time, ref, current):
