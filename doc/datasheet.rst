@@ -148,28 +148,28 @@ cells from their schematics. The runs are named below the table.
      - 101.7
      -
      -
-     -
+     - extracted
    * - function, kpd
-     -
+     - as function_tt
      - 80 to 120 uA
-     - 95.9
      - 101.7
      - 104.2
      - 103.4
+     - extracted
    * - function_ss_high_supply (project row)
      - kpd at ss, -40 C and 1.32 V
      - 80 to 120 uA
      -
-     -
-     -
      - 100.8
-   * - deadzone_up
      -
+     - extracted
+   * - deadzone_up
+     - G(+10 ps) over the mean G from +50 to +200 ps, VCTRL held at 0.55 V
      - 0.75 to 1.25
-     - 0.978
      - 0.977
      - 1.065
      - 0.959
+     - extracted
    * - deadzone_dn
      - G(-10 ps) over the mean G from -50 to -200 ps
      - 0.75 to 1.25
@@ -183,23 +183,23 @@ cells from their schematics. The runs are named below the table.
      - 0.936 to 1.012
      -
      -
-     -
+     - extracted
    * - deadzone_dn_mismatch
-     -
+     - deadzone_dn in each of the same samples
      - 0.75 to 1.25
-     - 0.924 to 1.042
-     -
-     -
      - 0.927 to 1.014
+     -
+     -
+     - extracted
    * - offset
-     -
-     -
-     - 5.3
-     - 0.9
+     - static phase offset, nominal devices, VCTRL at 0.55 V
+     - -20 to 20 ps
      - 5.3
      - 0.4
-   * - gain_balance (project row)
      - -8.1
+     - extracted
+   * - gain_balance (project row)
+     - UP gain minus DN gain over their mean, 50 to 200 ps
      - -5 to 5 %
      - 1.38
      - 2.40
@@ -211,6 +211,13 @@ cells from their schematics. The runs are named below the table.
      - 3.33
      -
      -
+     - extracted
+   * - mismatch_corners (project row)
+     - the same with nominal devices
+     - at most 2 %
+     - 1.27
+     - 1.66
+     - 1.58
      - extracted
    * - ripple
      - in-cycle peak-to-peak on VCTRL, inputs in phase
@@ -240,40 +247,12 @@ cells from their schematics. The runs are named below the table.
      - 12, 12
      - 12, 12
      - extracted
-   * - testmode
-     - pad current at 0.55 V against the in-loop current, forced UP and DN, test inputs from the controller
-     - -3 to 3 %
-     - -0.25
-     - -0.11
-     - -0.28
-     - extracted core, mux schematic
-   * - power
-     - supply power, inputs in phase, 40 MHz, IREF included
-     - at most 500 uW
-     - 347.0
+   * - slip_ss_high_supply (project row)
+     - as slip_release at ss, -40 C and 1.32 V, FB 1 % fast
+     - 12
      -
+     - 12
      -
-     -
-   * - ota_stability
-     -
-     - at least 60 deg
-     - 64.2
-     - 66.0
-     - 64.9
-     - 66.3
-   * - startup
-     - supply ramp to pump current within 2 % and DUMMY within 10 mV
-     - at most 2 us
-     - 0.25
-     - 0.07
-     - 0.31
-     - extracted
-   * - mismatch_corners (project row)
-     - worst abs(Iup - Idn) over their mean, nominal devices, VCTRL 0.40 to 0.68 V, VDD 1.08 V
-     - at most 2 %
-     - 1.27
-     - 1.66
-     - 1.58
      - extracted
    * - dummy_tracking_frequency (project row)
      - peak of DUMMY minus CPOUT over the frequency bench's 120 cycles, FB 1 % slow and fast
@@ -282,6 +261,13 @@ cells from their schematics. The runs are named below the table.
      - 37.3, 37.6
      - 37.2, 35.5
      - extracted
+   * - testmode
+     - pad current at 0.55 V against the in-loop current, forced UP and DN, test inputs from the controller
+     - -3 to 3 %
+     - -0.25
+     - -0.11
+     - -0.28
+     - extracted core, mux schematic
    * - dummy_tracking_testmode (project row)
      - peak of DUMMY minus CPOUT through the controller's tests, their entry and exit
      - at most 50 mV
@@ -289,6 +275,20 @@ cells from their schematics. The runs are named below the table.
      - 46.6
      - 41.2
      - extracted core, mux schematic
+   * - power
+     - supply power, inputs in phase, 40 MHz, IREF included
+     - at most 500 uW
+     - 347.0
+     -
+     -
+     - extracted
+   * - ota_stability
+     - phase margin of the dummy-node buffer loop, idle, sourcing and sinking, CPOUT at 0.55 V
+     - at least 60 deg
+     - 66.0
+     - 64.9
+     - 66.3
+     - schematic
    * - ota_range (project row)
      - phase margin as ota_stability, CPOUT at 0.40 and 0.68 V
      - at least 60 deg
@@ -296,6 +296,13 @@ cells from their schematics. The runs are named below the table.
      - 66.4
      - 66.3
      - schematic
+   * - startup
+     - supply ramp to pump current within 2 % and DUMMY within 10 mV
+     - at most 2 us
+     - 0.25
+     - 0.07
+     - 0.31
+     - extracted
    * - model
      - model against transistors, charge per cycle at +50 ps
      - -10 to 10 %
@@ -309,37 +316,37 @@ cells from their schematics. The runs are named below the table.
      - 0 of 119
      -
      -
-     -
+     - RTL and model
    * - logic_reset
-     -
+     - unknown controller outputs after reset, RTL and kit-mapped netlist
      - 0
-     - 0 of 376
-     -
-     -
      - 0 of 376 samples
+     -
+     -
+     - RTL and netlist
    * - route
-     -
-     -
+     - detailed-route and antenna violations of the controller
+     - 0
      - 0
      -
      -
      - routed controller
    * - slack
-     - 0
-     -
-     -
+     - worst setup and hold slack at the slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 0.097
      -
      -
      - routed controller
    * - core_function (enndz_core configuration)
-     - 0.097
-     -
-     -
-     - 111.0
+     - kpd of the core alone, VCTRL held behind the mux
+     - 80 to 120 uA
      - 101.9
      - 101.3
-   * - deadzone_2ps_up (stretch)
      - 105.5
+     - extracted
+   * - deadzone_2ps_up (stretch)
+     - G(+2 ps) over the mean G from +50 to +200 ps
      - 0.75 to 1.25
      - 0.941
      - 1.094

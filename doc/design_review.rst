@@ -303,4 +303,5 @@ reading of its netlists and benches, and raw files that ngspice wrote for the me
      - minor
      - Rerun on the extracted core with the present blocks and the mismatch bench, which make crossings
        now includes.
-     - make crossings; the rerun has not been made to its end and stands open in signoff/pending
+     - make crossings at commit 1eada4d, recorded in the README; the slip bench's failed operating point
+       at ss, 1.32 V and -40 C was mended and is kept as the row slip_ss_high_supply

@@ -324,3 +324,13 @@ Planted filter fault no longer caught by the ripple row
    run of commit e9c1d34 printed SIGNOFF FAIL on its faults check. The fault is now aimed at the project
    row ripple_kick, the plan's budget of 1 mV for the switch kicks on the 10 pF shunt.
 
+
+Slip bench at ss, 1.32 V and -40 C
+   make crossings on the extracted core (commit 1eada4d) met every row at its four crossings except
+   slip_release at ss with 1.32 V and -40 C, where no operating-point method converged and both runs
+   stopped with "timestep too small" before the first time point. The deadzone and loop benches
+   converged there, the loop bench through its 1 TOhm shunt. The slip and frequency benches, which
+   hold the same circuit, now carry the same shunt, which lets gmin stepping converge. The slip bench
+   then met 12 of 12 cycles there with either feedback offset and the frequency bench 120 of 120, and
+   at tt the shunt moved the slip bench's reset release by 0.3 ps. The case is kept as the project row
+   slip_ss_high_supply.

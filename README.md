@@ -54,6 +54,7 @@ the project row ripple_kick below.
 | ripple_kick (own row), the plan's budget for the switch kicks | at most 1 mV | 0.14 | 0.12 | 0.17 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
 | slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
+| slip_ss_high_supply (own row), FB 1 percent fast at 1.32 V | 12 of 12 cycles | | 12 | |
 | dummy_tracking_frequency (own row), peak DUMMY minus CPOUT | at most 50 mV | 35.5 / 35.3 | 37.3 / 37.6 | 37.2 / 35.5 |
 | testmode, test inputs from the controller | -3 to 3 % | -0.25 | -0.11 | -0.28 |
 | dummy_tracking_testmode (own row), peak DUMMY minus CPOUT | at most 50 mV | 41.8 | 46.6 | 41.2 |
@@ -124,16 +125,44 @@ accuracy is not reached there. The tight deck takes five to six times the CPU, w
 the 40 mismatch samples, and the miss stands in signoff/pending. The accuracy run was made with the
 earlier OTA and CPOUT held at the core's pin, and was not repeated with the class-AB OTA and the mux.
 
-`make crossings` ran each block's short benches on the schematic, with the earlier OTA and the PFD before its last resize, at ss with
-1.32 V and -40 C, ff with 1.08 V and 85 C, ff devices with wcs passives and ss devices with bcs
-passives. Every row held (kpd 95.0 to 96.7 uA, dead-zone ratios 1.03 to 1.06, offsets -3.8 to 6.2 ps,
-12 of 12 slip cycles, ripple 0.25 to 0.40 mV, testmode -0.15 to -0.19 %, phase margin 62.9 to 68.8 deg,
-start-up 0.23 to 0.31 us) once the whole circuit's operating point at ss, 1.32 V and -40 C was started
-from gmin stepping. That case stays as the row function_ss_high_supply.
+`make crossings` runs each block's short benches, the mismatch bench included, on the extracted core at
+the crossings of the specification's ranges: ss with 1.32 V and -40 C (ss_cold_high), ff with 1.08 V
+and 85 C (ff_hot_low), ff devices with wcs passives (ff_wcs) and ss devices with bcs passives (ss_bcs),
+each at 27 C and 1.2 V where not named. Its run at commit 1eada4d met every row there except slip_release
+at ss_cold_high, where the slip bench found no operating point. The slip and frequency benches then got
+the loop bench's 1 TOhm shunt on every node (Design failures), with which the slip bench met 12 of 12
+cycles at ss_cold_high with either feedback offset, and the frequency bench, which make crossings does not
+run, met 120 of 120 there. That case stays as the project row slip_ss_high_supply, beside
+function_ss_high_supply from the crossings before.
 
-`make crossings` now also runs the mismatch bench. It has not been rerun to its end with the class-AB
-OTA, the mux in the benches and the split reference units, so the figures above stay the last complete
-crossings, and the rerun stands in signoff/pending.
+| bench | figure | ss_cold_high | ff_hot_low | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|
+| loop | kpd (uA) | 100.8 | 103.4 | 100.8 | 104.0 |
+| deadzone | ratio_up / ratio_dn | 0.999 / 0.944 | 0.950 / 0.963 | 0.973 / 0.959 | 1.003 / 0.928 |
+| deadzone | ratio at +-2 ps (stretch) | 0.994 / 0.950 | 0.945 / 0.967 | 0.967 / 0.950 | 0.997 / 0.930 |
+| deadzone | static phase offset (ps) | 1.1 | 10.1 | 2.1 | 7.6 |
+| deadzone | gain balance (%) | 1.77 | 0.90 | 1.78 | 1.39 |
+| deadzone at 1.0 V (stretch) | ratio_up / ratio_dn | 1.065 / 1.018 | 0.960 / 0.960 | 0.969 / 0.948 | 1.068 / 0.948 |
+| mismatch, nominal, 1.08 V | worst (%) | 1.66 | 1.58 | 1.38 | 1.28 |
+| slip | cycles of 12, FB slow / fast | 12 / 12 | 12 / 12 | 12 / 12 | 12 / 12 |
+| frequency | cycles of 120, FB slow / fast; peak DUMMY minus CPOUT (mV) | 120 / 120; 33.1 / 33.5 | | | |
+| ripple | in-cycle peak-to-peak (mV) | 0.16 | 0.12 | 0.09 | 0.19 |
+| ripple | power (uW) | 362.3 | 329.5 | 364.9 | 332.0 |
+| testmode | error (%) | -0.25 | -0.27 | -0.28 | -0.23 |
+| testmode | peak DUMMY minus CPOUT (mV) | 40.0 | 44.5 | 38.0 | 47.7 |
+| ota_loop | phase margin at 0.55 V / at 0.40 and 0.68 V (deg) | 66.5 / 66.1 | 69.7 / 68.3 | 61.8 / 62.2 | 71.6 / 68.7 |
+| ota_loop | DC loop gain, worst state (dB) | 50.4 | 38.6 | 55.5 | 51.0 |
+| ota_loop | quiescent current (uA) | 74.9 | 114.3 | 106.9 | 84.5 |
+| ota_loop | drive at 50 mV, source / sink (uA) | 220 / 221 | 149 / 155 | 239 / 247 | 139 / 145 |
+| startup | settling (us) | 0.15 | 0.31 | 0.27 | 0.21 |
+
+The slip and frequency figures at ss_cold_high come from a rerun with the shunt (signoff sim of commit
+a442e43), the others from the run at commit 1eada4d. At tt the shunt moved the slip bench's reset release
+from 1424.4 to 1424.7 ps and its largest window charge by 0.01 fC. The OTA's DC loop gain falls to
+38.6 dB at ff_hot_low (fast devices at 85 C and 1.08 V) with CPOUT at 0.68 V, and to 46.4 dB there idle
+at 0.55 V, against the plan's 50 dB. DUMMY still sits within 1.04 mV of CPOUT between pulses there
+(deadzone bench), inside the plan's 3 mV, and every row holds, so the miss stays with the OTA's other
+budget misses in signoff/pending.
 
 ## Blocks
 
