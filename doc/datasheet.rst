@@ -374,14 +374,13 @@ cells from their schematics. The runs are named below the table.
      - 0.960
      - extracted
 
-Every figure in the table comes from one run, the CI run of commit e9c1d34 (``.ci/run`` on a clean
-clone, which calls ``make test``).
+Every figure in the table comes from one run, the CI run of commit daf2464 (``.ci/run`` on a clean
+clone, which calls ``make test``). Every figure that the CI run of commit e9c1d34 also gave is equal
+there to its printed digit.
 
 signoff labels the rows of the main configuration "met on the schematic", although the netlists that it
-simulates hold the extracted core. Every row is met. signoff/enndz_core.toml ended in SIGNOFF PASS, and signoff/enndz.toml in SIGNOFF
-FAIL on its faults check alone, because the planted filter fault no longer failed the ripple row. It is
-now aimed at the ripple_kick row (Design failures). The
-2 ps and 1.0 V rows are stretch goals and gate nothing.
+simulates hold the extracted core. Every row is met, and signoff/enndz.toml and signoff/enndz_core.toml
+both ended in SIGNOFF PASS. The 2 ps and 1.0 V rows are stretch goals and gate nothing.
 
 Dummy-node buffer
 -----------------
@@ -601,7 +600,7 @@ extracted core with the OTA, and compares the model with a separate transistor r
      - -4.17
 
 The parameters and errors are from the CI run of commit ca762ca, with the earlier OTA and CPOUT held
-at the core's pin. The model row of the CI run of commit e9c1d34 is in the table above.
+at the core's pin. The model row of the CI run of commit daf2464 is in the table above.
 
 To use the model, instantiate enndz_pfdcp with these parameters, drive ref_clk, fb_clk, hold_up,
 hold_dn and fb_sel as the IP's pins, and read current (A into CPOUT) or charge (C). The parameters of
@@ -624,7 +623,7 @@ end. The PMOS reference unit sits at the centre of its row, and the NMOS referen
 feeds the PMOS reference and the OTA's bias sink are each split into two halves placed symmetrically
 about the axis, so every device that sets an output current has its centroid on the axis. The switch
 pairs sit on the axis so that CPOUT and DUMMY leave on wires of equal length. The CI run of commit
-e9c1d34 found no DRC error and an LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own
+daf2464 found no DRC error and an LVS match (signoff/enndz_core.toml, SIGNOFF PASS), and the project's own
 measurement of LU.b and the wide-line spacing rules passed.
 
 Open items

@@ -28,14 +28,14 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, which calls `make test`) of commit
-e9c1d34. Every bench that holds the core simulated enndz_core from its extracted netlist (capacitance
+daf2464, and every figure that the CI run of commit e9c1d34 also gave is equal there to its printed
+digit. Every bench that holds the core simulated enndz_core from its extracted netlist (capacitance
 only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit cells from their
 schematics. signoff's table for signoff/enndz.toml labels these rows "met on the schematic", although
 the netlists that it simulated hold the extracted core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives), and where a bench runs twice at a corner
-(feedback 1 percent slow / fast) both values are given. The run printed SIGNOFF PASS for signoff/enndz_core.toml. Every row of signoff/enndz.toml was met, but it printed SIGNOFF
-FAIL because the planted filter fault no longer failed the ripple row (Design failures), which led to
-the project row ripple_kick below.
+(feedback 1 percent slow / fast) both values are given. The run printed SIGNOFF PASS for both
+signoff/enndz.toml and signoff/enndz_core.toml, every row met and every planted fault caught.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -298,32 +298,41 @@ so each forced state lasts 8 periods and the bench stays within its CI time. The
 otherwise the controller's own, and the 64-cycle count is judged by the logic bench.
 
 Each bench's CPU time is read from its ngspice processes (their user and system time, sampled from
-/proc while they run) in the CI run of commit e9c1d34 on this machine, where the runs share eight cores.
-One deadzone run at tt took 266 s there, and CPU is counted in units of it. The model bench's three
-decks are counted as its runs.
+/proc every second while they run) in two CI runs on clean clones, each on the machine of its session
+with the runs sharing eight cores: that of commit e9c1d34 and that of commit daf2464, on a faster
+machine. CPU is counted in units of one deadzone run at tt in the same CI run, which took 266 s in the
+first and 115 s in the second. The model bench's three decks are counted as its runs.
 
-| bench | CPU seconds a run at tt | runs in CI | CPU in CI, deadzone runs at tt |
-|---|---|---|---|
-| deadzone | 266 | 46 | 44.0 |
-| frequency | 1074 and 1045 | 6 | 24.6 |
-| mismatch | 52 | 43 | 6.6 |
-| slip | 206 and 181 | 6 | 4.2 |
-| testmode | 293 | 3 | 3.3 |
-| model | 62 and 44 and 165 | 9 | 3.2 |
-| loop | 119 | 4 | 1.6 |
-| core | 98 | 3 | 1.1 |
-| ripple | 91 | 3 | 1.0 |
-| ripple (planted faults) |  | 3 | 0.8 |
-| startup | 29 | 3 | 0.3 |
-| loop (planted faults) |  | 1 | 0.3 |
-| ota_loop | 12 | 3 | 0.2 |
+| bench | CPU seconds a run at tt, e9c1d34 | runs in CI | units in CI | CPU seconds a run at tt, daf2464 | runs in CI | units in CI |
+|---|---|---|---|---|---|---|
+| deadzone | 266 | 46 | 44.0 | 115 | 46 | 44.9 |
+| frequency | 1074 and 1045 | 6 | 24.6 | 513 and 510 | 6 | 26.7 |
+| mismatch | 52 | 43 | 6.6 | 20 | 43 | 7.2 |
+| slip | 206 and 181 | 6 | 4.2 | 78 and 86 | 7 | 5.1 |
+| testmode | 293 | 3 | 3.3 | 142 | 3 | 3.8 |
+| model | 62 and 44 and 165 | 9 | 3.2 | 32 and 22 and 84 | 9 | 3.8 |
+| loop | 119 | 4 | 1.6 | 48 | 4 | 1.7 |
+| core | 98 | 3 | 1.1 | 42 | 3 | 1.1 |
+| ripple | 91 | 3 | 1.0 | 45 | 3 | 1.2 |
+| ripple (planted faults) |  | 3 | 0.8 | 44 | 3 | 1.2 |
+| startup | 29 | 3 | 0.3 | 15 | 3 | 0.4 |
+| loop (planted faults) |  | 1 | 0.3 | 43 | 1 | 0.4 |
+| ota_loop | 12 | 3 | 0.2 | 7 | 3 | 0.3 |
 
-The ngspice runs took 91.3 units in all. The whole CI run (user and system time of `bash .ci/run`) took
-24625 s of CPU, or 92.6 units, in 66 minutes of wall time, against about 84 units for the CI run of
-the drawn core before these changes, 10.2 percent more, just past the 10 percent that these repairs
-may add. During that run a few other simulations shared the machine at normal and lowest priority, which
-raises the CPU time of each run a little. Single runs before and after the changes on this machine (signoff
-sim at tt, alongside other runs) took 262 and 268 s for the deadzone bench (the mux adds 2 percent), 79
+In the CI run of commit e9c1d34 the ngspice runs took 91.3 units in all, and the whole run (user and
+system time of `bash .ci/run`) 24625 s of CPU, or 92.6 units, in 66 minutes of wall time. A few other
+simulations shared the machine during part of that run. In the CI run of commit daf2464, with the machine
+to itself, the ngspice runs took 97.6 units and the whole run 11453 s, or 99.5 units, in 26 minutes 22
+seconds of wall time. Its seventh slip run is the row slip_ss_high_supply (0.8 units). Against the first
+run the deadzone runs took 2 percent more units, the frequency and mismatch runs 9 percent more, the
+testmode and model runs 15 and 19 percent more, and the short benches up to 45 percent more, although
+the decks are unchanged apart from the frequency and slip benches' shunt, which changed neither bench's
+CPU by more than 2 percent in runs made side by side. The speed of one deadzone run against the other
+benches moves from machine to machine, so two CI runs on different machines compare to within about 10
+percent. Both runs are over the 84 units of the CI run of the drawn core before the third review's
+repairs, by 10.2 and 18 percent, against the 10 percent that those repairs were allowed to add. Single
+runs before and after those repairs on the machine of the first run (signoff sim at tt, alongside other
+runs) took 262 and 268 s for the deadzone bench (the mux adds 2 percent), 79
 and 108 s for the loop bench (four windows a phase), 75 and 75 s for the core bench (reltol 1e-5 and one
 window a phase in place of 1e-4 and two), 1095 and 1136 s for the frequency bench and 155 and 175 s for
 the slip bench. The new rows add three nominal mismatch runs and the ota_loop bench's points at 0.40 and
