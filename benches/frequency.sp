@@ -34,8 +34,8 @@ vpad pad 0 0
 vcp_meter vctrl vctrl_hold 0
 vhold vctrl_hold 0 0.55
 
-* no operating-point method converged at ss, 1.32 V and -40 C; a 1 TOhm shunt on every node (0.55 pA)
-* lets gmin stepping converge
+* no operating-point method converged at ss, 1.32 V and -40 C until every node got a 1 TOhm shunt
+* (0.55 pA at the output)
 .options rshunt=1e12
 
 .tran 100p 3.04u

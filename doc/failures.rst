@@ -324,7 +324,6 @@ Planted filter fault no longer caught by the ripple row
    run of commit e9c1d34 printed SIGNOFF FAIL on its faults check. The fault is now aimed at the project
    row ripple_kick, the plan's budget of 1 mV for the switch kicks on the 10 pF shunt.
 
-
 Slip bench at ss, 1.32 V and -40 C
    make crossings on the extracted core (commit 1eada4d) met every row at its four crossings except
    slip_release at ss with 1.32 V and -40 C, where no operating-point method converged and both runs
