@@ -14,7 +14,7 @@ $(VENV)/ready:
 	$(VENV)/bin/pip install --quiet numpy pytest klayout
 	touch $@
 
-loop: setup
+loop: setup gds
 	signoff sim signoff/enndz.toml loop --corner tt
 
 test: pytest rules signoff pending
