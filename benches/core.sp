@@ -31,9 +31,9 @@ vhold vctrl_hold 0 0.55
 * the first newton pass of the operating point stalls at ss_cold in the input buffers, and gmin
 * stepping alone converges
 .options noopiter
-* the deadzone bench's tolerance, so the two read the same gain
-.options reltol=1e-5
-.tran 50p {stop_time}
+* the deadzone bench's settings, so the two read the same gain
+.options method=trap reltol=5e-5 chgtol=1e-16
+.tran 50p {stop_time} 0 0.5n
 .control
 run
 set filetype=binary

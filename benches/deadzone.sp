@@ -25,9 +25,11 @@ vpad pad 0 0
 vcp_meter vctrl vctrl_hold 0
 vhold vctrl_hold 0 0.55
 
-* charge per window to 0.05 fC, where reltol=1e-4 moved the ratios at 10 ps by up to 0.1
-.options reltol=1e-5
-.tran 50p {stop_time}
+* Against the same deck ten times tighter every window's charge moves by at most 0.031 fC (0.008 fC at
+* 2 ps), where gear at reltol=1e-5 moved it by up to 0.12 fC at ss_cold. The step limit keeps the quiet
+* part of each window from setting the time points.
+.options method=trap reltol=5e-5 chgtol=1e-16
+.tran 50p {stop_time} 0 0.5n
 .control
 run
 

@@ -33,7 +33,10 @@ vpad pad 0 0
 * 1e-20 C in a window) lets gmin stepping converge.
 .options rshunt=1e12
 .ic v(vctrl)=0.55 v(xfilter.zero)=0.55
-.tran 50p {stop_time}
+* kpd within 0.12 uA of the same deck ten times tighter, where gear read it 3.5 uA high at
+* ss_cold
+.options method=trap chgtol=1e-16
+.tran 50p {stop_time} 0 0.5n
 .control
 run
 set filetype=binary

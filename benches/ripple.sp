@@ -37,7 +37,9 @@ vpad pad_ext 0 0
 * gmin stepping alone converges
 .options noopiter
 .ic v(vctrl)=0.55 v(xdut.xfilter.zero)=0.55
-.tran 100p 310n
+* with a step limit of 0.5 ns the ripple reads within 0.01 mV and the power within 0.1 percent of a run
+* ten times tighter
+.tran 100p 310n 0 0.5n
 .control
 run
 set filetype=binary

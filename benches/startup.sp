@@ -25,7 +25,8 @@ cwire_dummy dummy 0 30f
 * loop filter node, charged as the supply comes up
 vhold cpout 0 pwl(0 0 1u 0.55)
 
-.tran 1n 3.5u
+* a step limit of 5 ns reads the settling time within 0.4 ns of a run ten times tighter
+.tran 1n 3.5u 0 5n
 .control
 run
 set filetype=binary

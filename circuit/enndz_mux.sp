@@ -18,6 +18,13 @@ xpadip CPOUT TESTB MIDDLE VDD sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p 
 xpadon MIDDLE TEST PAD VSS sg13_lv_nmos w=24u l=0.3u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u
 xpadop MIDDLE TESTB PAD VDD sg13_lv_pmos w=48u l=0.3u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
 
+* cpout capacitor, on in test mode
+* The buffer's output capacitors return to CPOUT, and the 0.74 to 0.95 kOhm of t-switch and pad resistor
+* would put a pole near the buffer's crossing. 5 pF (640 ohm at 50 MHz) keeps CPOUT capacitive there.
+* The plate sits on the switch drain, so there is no dc path into CPOUT while it is off.
+xtestcap CPOUT PLATE cap_cmim w=58e-6 l=58e-6
+xtestplate PLATE TEST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+
 * middle node to dummy while off
 * the inner gate then sees only the dummy-to-cpout error, so pad leakage never reaches cpout
 xshuntn MIDDLE TESTB DUMMY VSS sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -310,6 +310,20 @@ Dummy node lagging CPOUT in the forced tests
    2 pF more directly from CPOUT to DUMMY to 47 and 41 mV. INP is held by the loop, so the phase margin
    stays at 64 to 67 degrees.
 
+Buffer margin in test mode
+   Read with CPOUT on its real network and every loop broken at the buffer's output drains, the margin was
+   63 to 70 degrees in normal operation but 39 to 51 degrees in test mode (ss_cold, sourcing, was the
+   worst), and a 5 uA step into CPOUT overshot by 24 to 38 percent. The output capacitors return to CPOUT,
+   and in test mode CPOUT sees the T-switch and the pad resistor, 0.74 to 0.95 kOhm and nearly resistive,
+   which puts a pole near the buffer's crossing. The tester's cable changed the margin by 1 degree or
+   less. Four gate widths of the T-switch gave 53.6 to 59.0 degrees, since the pad resistor stays in
+   series, 5 and 8 pF on the T-switch's middle node gave 58.8 and 59.7 degrees at ss_cold and moved the
+   normal-mode loop up to 93 degrees through the shunt switch, and a 2 kOhm and 5 pF snubber on the
+   buffer's output gave 57.3 degrees at ss_cold and weakened the tracking of CPOUT's kicks. Changes to Rz,
+   the output capacitors and the tail, tried at tt, did not help. The fix is a 5 pF MIM capacitor from
+   CPOUT to a plate that TEST switches to VSS, which gives 63.4 to 68.1 degrees in test mode, leaves
+   normal operation unchanged, and cuts the step's overshoot to 0.2 percent.
+
 Loop bench started from an empty filter at ss_cold
    With the new OTA no operating-point method converged for the whole circuit at ss_cold, and ngspice's
    transient fallback dropped the initial conditions of the filter, so VCTRL started at 22 mV and the

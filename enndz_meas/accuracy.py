@@ -1,8 +1,8 @@
 """python3 -m enndz_meas.accuracy RUN [RUN ...]: reruns deadzone decks with tolerances ten times tighter.
 
 Each RUN is a folder where signoff left a deadzone run (run.sp, cells.spice, deadzone.raw). The copy in
-RUN/tight has reltol, abstol, vntol, chgtol and the time step divided by ten, and the charges at 0,
-+-2 and +-10 ps of both runs are compared.
+RUN/tight has reltol, abstol, vntol, chgtol, the print step and the maximum step divided by ten, and the
+charge of every window of both runs is compared.
 """
 
 import concurrent.futures
@@ -16,9 +16,10 @@ from . import figures, schedule as s
 from .raw import read_raw, vector
 
 DEFAULTS = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6, "chgtol": 1e-14}
-LIMITS = {0: 0.05e-15, 10e-12: 0.05e-15, -10e-12: 0.05e-15, 2e-12: 0.01e-15, -2e-12: 0.01e-15}
+LIMIT = 0.05e-15
+LIMITS = {2e-12: 0.01e-15, -2e-12: 0.01e-15}
 OPTION = re.compile(r"(?im)^\.options?\b.*$")
-TRAN = re.compile(r"(?im)^\.tran\s+(\S+)")
+TRAN = re.compile(r"(?im)^\.tran((?:[ \t]+\S+)+)[ \t]*$")
 
 
 def number(text):
@@ -41,11 +42,14 @@ def tighten(deck):
     tight = ".options " + " ".join(f"{name}={value / 10:.3g}" for name, value in values.items())
     end = lines[-1].end()
     deck = deck[:end] + "\n" + tight + deck[end:]
-    steps = TRAN.findall(deck)
-    if len(steps) != 1:
+    lines = TRAN.findall(deck)
+    if len(lines) != 1:
         raise ValueError("no single .tran line in the deck")
-    step = number(steps[0])
-    return TRAN.sub(f".tran {step / 10:.3g}", deck)
+    fields = lines[0].split()
+    fields[0] = f"{number(fields[0]) / 10:.3g}"
+    if len(fields) == 4:
+        fields[3] = f"{number(fields[3]) / 10:.3g}"
+    return TRAN.sub(".tran " + " ".join(fields), deck)
 
 
 def charges(path):
@@ -75,7 +79,8 @@ def main(argv):
         results = list(pool.map(rerun, argv))
     failed = 0
     for folder, (normal, tight) in zip(argv, results):
-        for phase, limit in LIMITS.items():
+        for phase in s.DEADZONE_POINTS:
+            limit = LIMITS.get(phase, LIMIT)
             moved = tight[phase] - normal[phase]
             verdict = "ok" if abs(moved) < limit else "over"
             failed += verdict == "over"

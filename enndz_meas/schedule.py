@@ -4,6 +4,8 @@ PERIOD = 25e-9
 EDGE = 50e-12
 FIRST_REF = 20e-9
 HOLD_RELEASE = 2e-9
+# phase runs end this long after their last window closes
+RUN_TAIL = 1e-9
 
 # logic swing that a clock at the ip must reach, below the lowest supply of any run (1.0 V)
 MIN_CLOCK_SWING = 0.8

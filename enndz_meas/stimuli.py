@@ -42,10 +42,9 @@ def level_points(changes, stop, start=0):
 def phase_sources(phases):
     """REF as a plain clock and FB following it by the phase of each window."""
     count = len(phases)
-    stop = s.ref_edge(count) + s.PERIOD
-    ref = [s.ref_edge(index) for index in range(count + 1)]
+    stop = s.ref_edge(count - 1) + s.PERIOD / 2 + s.RUN_TAIL
+    ref = [s.ref_edge(index) for index in range(count)]
     fb = [s.ref_edge(index) + phase for index, phase in enumerate(phases)]
-    fb.append(s.ref_edge(count) + phases[-1])
     holds = [(s.HOLD_RELEASE, 0)]
     return (_pwl("vref", "ref_src", clock_points(ref, stop))
             + _pwl("vfb", "fb_src", clock_points(fb, stop))

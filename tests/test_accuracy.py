@@ -11,6 +11,11 @@ def test_tolerances_and_step_at_a_tenth():
     assert tight.index("reltol=2e-06") > tight.index("reltol=2e-5")
 
 
+def test_maximum_step_at_a_tenth():
+    tight = tighten("title\n.options reltol=1e-5\n.tran 50p {stop_time} 0 0.5n\n.end\n")
+    assert ".tran 5e-12 {stop_time} 0 5e-11\n" in tight
+
+
 def test_defaults_where_the_deck_sets_nothing():
     tight = tighten("title\n.option seed=1\n.tran 1n 1u\n")
     assert "reltol=0.0001 abstol=1e-13 vntol=1e-07 chgtol=1e-15" in tight

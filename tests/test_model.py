@@ -109,7 +109,7 @@ def test_decks_take_the_corner_netlist_and_not_the_circuit_files(tmp_path):
         assert re.findall(r"\S*circuit/\S*", deck) == [str(model.ROOT / "circuit" / "enndz.sp")]
         assert "set num_threads=1" in deck and ".options reltol=1e-5" in deck
         assert deck.count("vhold vctrl_hold") + (tmp_path / f"{name}.inc").read_text().count("vhold vctrl_hold") == 1
-        assert model.stop_time((tmp_path / f"{name}.inc").read_text()) > 100e-9
+        assert model.stop_time((tmp_path / f"{name}.inc").read_text()) > 2 * s.PERIOD
 
 
 def test_parameter_file_round_trip_and_garbled_files(tmp_path):
