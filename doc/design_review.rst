@@ -8,6 +8,8 @@ rerun at ss_cold and ff_hot with probes on the pump's inner nodes, and from raw 
 from decks of ideal sources for the measurement package. Rows A1 to A10 come from a review of the plan as
 it was revised after those runs. Rows C1 to C9 come from a rerun of the drawn core from a clean clone, a
 reading of its netlists and benches, and raw files that ngspice wrote for the measurement package.
+Rows D1 and D2 come from a further clean-clone rerun with the class-AB OTA and the mux in the benches,
+with probe decks run beside it.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +307,22 @@ reading of its netlists and benches, and raw files that ngspice wrote for the me
        now includes.
      - make crossings at commit 1eada4d, recorded in the README; the slip bench's failed operating point
        at ss, 1.32 V and -40 C was mended and is kept as the row slip_ss_high_supply
+   * - D1
+     - CI took 24,625 s of CPU and 66 minutes on eight cores, so a four-core machine of the slower kind
+       would need about 105 of CI's 120 minutes. Each deck's step limit was its print step, which set about
+       a third of the deadzone deck's time points, and the deadzone deck moved Q by up to 0.12 fC at
+       ss_cold against a deck ten times tighter.
+     - serious
+     - Every transient deck runs at the settings that keep its own figures within their accuracy of a
+       rerun ten times tighter, at tt and ss_cold, and the phase benches end 1 ns after their last
+       window. CI's CPU is compared with that of commit 1eada4d in runs made side by side.
+     - Simulator settings and CPU tables in the README, make accuracy (every window within 0.05 fC and
+       the 2 ps windows within 0.01 fC at tt, ss_cold and ff_hot)
+   * - D2
+     - ota_loop held CPOUT with an ideal source, so the loop through the buffer's output capacitors and
+       INP was never closed. Read with CPOUT on its real network the margin in test mode was 39 to 51
+       degrees.
+     - serious
+     - ota_loop breaks every loop at the buffer's output drains, with CPOUT on the mux, filter and pad in
+       both modes, and a 5 pF capacitor switched onto CPOUT in test mode restores the margin.
+     - ota_stability and ota_range rows, both modes, idle, sourcing and sinking at 0.40, 0.55 and 0.68 V

@@ -113,17 +113,14 @@ OTA's capacitors to CPOUT spread each edge over a few nanoseconds, so it no long
 own settling (-67 to -97 percent of DC at 100 ps) and its budget is not judged. The charge of each window
 is unchanged by the spreading, because the window closes 12.5 ns after the edge.
 
-The deadzone deck runs at reltol = 1e-5. `make accuracy` reruns its 0, +-2 and +-10 ps windows with
-every tolerance and the time step ten times tighter, where the plan asks that Q move by less than
-0.05 fC (0.01 fC at 2 ps). On the schematic, before the drawn core, Q moved at most 0.032 fC at 0 and
-+-10 ps. On the extracted core (the deadzone runs of the CI run of commit 34593d7, with two settling
-windows) Q moved at most
-0.024 fC at tt and ff_hot, but 0.116 fC at 0 ps and 0.093 fC at -10 ps at ss_cold, and 0.005 to
-0.094 fC at the 2 ps points. At ss_cold the tighter run would read ratio_up at about 0.96 in place of
-1.035 and ratio_dn at about 0.96 in place of 0.939, so the rows keep their margin, but the plan's
-accuracy is not reached there. The tight deck takes five to six times the CPU, which CI cannot carry for
-the 40 mismatch samples, and the miss stands in signoff/pending. The accuracy run was made with the
-earlier OTA and CPOUT held at the core's pin, and was not repeated with the class-AB OTA and the mux.
+The deadzone deck integrates by the trapezoidal rule at reltol = 5e-5 and chgtol = 1e-16, with a step
+limit of 0.5 ns. `make accuracy` reruns it with reltol, abstol, vntol, chgtol, the print step and the
+step limit ten times tighter and compares the charge of every window, where the plan asks that Q move by
+less than 0.05 fC (0.01 fC at 2 ps). On the extracted core (make accuracy on the deck of commit 34b1e3e,
+before the test-mode capacitor was added to the mux) Q moved by at most 0.009, 0.031 and 0.007 fC at tt,
+ss_cold and ff_hot, and by at most 0.008, 0.008 and 0.001 fC in the 2 ps windows. The gear deck at
+reltol = 1e-5 that it replaces moved Q by up to 0.12 fC at ss_cold and 0.094 fC at 2 ps against the same
+tight reference. The settings tried are under Simulator settings.
 
 `make crossings` runs each block's short benches, the mismatch bench included, on the extracted core at
 the crossings of the specification's ranges: ss with 1.32 V and -40 C (ss_cold_high), ff with 1.08 V
@@ -252,7 +249,7 @@ pytest and the klayout module in build/venv, and matplotlib for `make plots`).
 | `make gds` | draws build/gds/enndz_core.gds |
 | `make png` | draws doc/enndz_core.png from the GDS |
 | `make test` | the tests: pytest, the own layout rules, then `signoff run` on every configuration in signoff/ side by side, then the open items |
-| `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances and time step ten times tighter (outside CI) |
+| `make accuracy` | the deadzone bench at tt, ss_cold and ff_hot, rerun with its tolerances, print step and step limit ten times tighter (outside CI) |
 | `make crossings` | each block's shortest benches at the crossings of the supply, temperature and passive ranges (outside CI) |
 | `make cosim` | compiles the controller for the testmode bench (build/cosim), which `make test` does first |
 | `make logic` | the controller bench around the model and the reset tests, as the logic bench runs them |
@@ -279,14 +276,14 @@ read within 0.01 fC of the first up to 10 ps and within 0.04 fC up to 200 ps at 
 | bench | circuit | figures |
 |---|---|---|
 | loop | enndz into its filter, 0.5 pF VCO load, a meter between the mux and the filter node with the VCO load on the metered side, each phase held for four windows and the last read | kpd = (Q(+100 ps) - Q(-100 ps)) / 200 ps, charge into VCTRL |
-| deadzone | enndz_core, OTA and mux, VCTRL held at 0.55 V, reltol = 1e-5 | dead-zone ratios at +-10 and +-2 ps, static phase offset, UP and DN gains and their balance, mean DUMMY minus CPOUT between pulses, switch-node excursions, gate edge, pulse skew, overlap, end shift and pump settling |
+| deadzone | enndz_core, OTA and mux, VCTRL held at 0.55 V, trapezoidal integration at reltol = 5e-5 and chgtol = 1e-16 | dead-zone ratios at +-10 and +-2 ps, static phase offset, UP and DN gains and their balance, mean DUMMY minus CPOUT between pulses, switch-node excursions, gate edge, pulse skew, overlap, end shift and pump settling |
 | mismatch | enndz_core, OTA and mux, forced UP along a VCTRL ramp from 0.40 to 0.68 V in 200 ns, then forced DN along the ramp back down, so the current into the output capacitance cancels in UP minus DN | worst abs(Iup - Idn) over their mean |
 | ripple | enndz, inputs in phase, filter from 0.55 V, pad at VSS through the kit's analog pad | in-cycle peak-to-peak on VCTRL, supply power with IREF |
 | frequency | enndz_core, OTA and mux, VCTRL held at 0.55 V, 120 cycles with FB 1 percent slow or fast | cycles with the right sign, start phase, charge after the slip, peak DUMMY minus CPOUT |
 | slip | the same, with the slip edge placed at the reset release measured in the same run | cycles of 12 with the right sign |
 | testmode | enndz with the kit's analog pad, pad and VCTRL held at 0.55 V, test inputs from the controller in Icarus through d_cosim, bridges and sg13g2_buf_1 | pad against in-loop current, forced UP and DN in loop UP, loop DN, pad UP and pad DN tests read from the test pins, charge on leaving the last test |
-| ota_loop | OTA with the schematic pump and bias as its load, static switch gates, loop gain by voltage and current injection with the loop closed at DC, CPOUT at 0.40, 0.55 and 0.68 V | phase margin and DC gain idle, sourcing and sinking the pump current, quiescent current, drive with 50 mV of error |
-| core | enndz_core alone (its own configuration) with the OTA and mux, VCTRL held at 0.55 V, reltol = 1e-5, one settling window and one window a phase at 0 and +-100 ps | kpd and Q(0) from the VCTRL current |
+| ota_loop | OTA with the schematic pump and bias, the mux, filter, VCO load and the kit's analog pad with a tester source, CPOUT set to 0.40, 0.55 or 0.68 V through 1 MH, normal operation and test mode, every loop broken at the output drains by voltage and current injection (Tian's method) | phase margin and DC gain in both modes, idle, sourcing and sinking the pump current, quiescent current, drive with 50 mV of error |
+| core | enndz_core alone (its own configuration) with the OTA and mux, VCTRL held at 0.55 V, the deadzone bench's settings, one settling window and one window a phase at 0 and +-100 ps | kpd and Q(0) from the VCTRL current |
 | startup | enndz_core and OTA, 1 us supply ramp | time to pump current within 2 percent and DUMMY within 10 mV |
 | noise | pump and bias schematics with both sources steered into CPOUT, OTA, .noise | current noise density at 10 kHz and 1 MHz, an estimate for the clocked circuit |
 | model (command) | block runs of enndz_core and the OTA (zero phase and +-50 to +-200 ps, forced states at 0.55 V), the model in Icarus, a separate transistor run at +50 ps | model parameters, charge_error_pct |
