@@ -24,7 +24,10 @@ vpad pad 0 0
 
 vcp_meter vctrl vctrl_hold 0
 
-.tran 200p {stop_time}
+* trapezoidal steps of at most 0.3 ns read worst_pct within 0.005 points of a rerun ten times tighter, at tt,
+* ss_cold and in samples
+.options method=trap
+.tran 200p {stop_time} 0 0.3n
 .control
 run
 set filetype=binary

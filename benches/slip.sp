@@ -40,6 +40,10 @@ vhold vctrl_hold 0 0.55
 * (0.55 pA at the output)
 .options rshunt=1e12
 
+* reltol 1e-3 and a 0.5 ns step limit on the slip run give the cycle counts of a rerun ten times tighter
+* at tt and ss_cold, 1.32 V included
+.options reltol=1e-3
+
 .control
 * in-phase edges first: time from the REF edge at the ip to the release of the pfd reset
 tran 20p 60n
@@ -63,7 +67,7 @@ set start_value = $&start
 alterparam calibrate = 0
 alterparam fb_start = $start_value
 reset
-tran 50p 360n
+tran 50p 360n 0 0.5n
 set filetype=binary
 write slip.raw v(ref_ip) v(fb_ip) i(vcp_meter) v(dummy) v(cpout)
 .endc

@@ -53,7 +53,10 @@ vpad pad_hold 0 0.55
 * the first newton pass of the whole circuit's operating point stalls at ss, 1.32 V and -40 C, and
 * gmin stepping alone converges
 .options noopiter
-.tran 100p 1557.5n
+* trapezoidal steps of at most 0.2 ns hold error_pct within 1e-5 points and dummy_peak_mv within 0.006 mV of
+* a rerun ten times tighter
+.options method=trap
+.tran 100p 1557.5n 0 0.2n
 .control
 * a missing controller file would leave ngspice waiting for Icarus, so stop here instead
 if `test -s $ROOT/build/cosim/enndz_ctrl_cosim.vvp && echo 1 || echo 0` = 0

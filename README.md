@@ -116,11 +116,10 @@ is unchanged by the spreading, because the window closes 12.5 ns after the edge.
 The deadzone deck integrates by the trapezoidal rule at reltol = 5e-5 and chgtol = 1e-16, with a step
 limit of 0.5 ns. `make accuracy` reruns it with reltol, abstol, vntol, chgtol, the print step and the
 step limit ten times tighter and compares the charge of every window, where the plan asks that Q move by
-less than 0.05 fC (0.01 fC at 2 ps). On the extracted core (make accuracy on the deck of commit 34b1e3e,
-before the test-mode capacitor was added to the mux) Q moved by at most 0.009, 0.031 and 0.007 fC at tt,
-ss_cold and ff_hot, and by at most 0.008, 0.008 and 0.001 fC in the 2 ps windows. The gear deck at
-reltol = 1e-5 that it replaces moved Q by up to 0.12 fC at ss_cold and 0.094 fC at 2 ps against the same
-tight reference. The settings tried are under Simulator settings.
+less than 0.05 fC (0.01 fC at 2 ps). On the extracted core (make accuracy at commit 34b1e3e) Q moved by at most 0.009, 0.030 and 0.007 fC at
+tt, ss_cold and ff_hot, and by at most 0.008, 0.008 and 0.001 fC in the 2 ps windows. The gear deck at
+reltol = 1e-5 that it replaces moved Q by up to 0.12 fC at ss_cold and 0.094 fC at 2 ps against a deck ten
+times tighter. The settings tried are under Simulator settings.
 
 `make crossings` runs each block's short benches, the mismatch bench included, on the extracted core at
 the crossings of the specification's ranges: ss with 1.32 V and -40 C (ss_cold_high), ff with 1.08 V
