@@ -28,8 +28,9 @@ busy, so a cycle slip never gives a cycle of the wrong sign.
 ## Results
 
 The figures below come from the CI run (`.ci/run` on a clean clone, which calls `make test`) of commit
-daf2464, and every figure that the CI run of commit e9c1d34 also gave is equal there to its printed
-digit. Every bench that holds the core simulated enndz_core from its extracted netlist (capacitance
+047a09b. Against the CI run of commit daf2464 the new deck settings and the test-mode capacitor moved
+the dead-zone, offset, gain-balance, kpd, model and buffer-margin figures, and DUMMY's peak in the
+testmode bench fell by 4.6 to 8.2 mV. Every bench that holds the core simulated enndz_core from its extracted netlist (capacitance
 only, Magic's extraction of build/gds/enndz_core.gds), and the OTA, filter, mux and kit cells from their
 schematics. signoff's table for signoff/enndz.toml labels these rows "met on the schematic", although
 the netlists that it simulated hold the extracted core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
@@ -39,39 +40,39 @@ signoff/enndz.toml and signoff/enndz_core.toml, every row met and every planted 
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt, kpd | 90 to 110 uA | 101.7 | | |
-| function, kpd | 80 to 120 uA | 101.7 | 104.2 | 103.4 |
-| function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 100.8 | |
-| deadzone_up | 0.75 to 1.25 | 0.977 | 1.065 | 0.959 |
-| deadzone_dn | 0.75 to 1.25 | 0.941 | 0.946 | 0.971 |
-| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.936 to 1.012 | | |
-| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.927 to 1.014 | | |
-| offset | -20 to 20 ps | 5.3 | 0.4 | -8.1 |
-| gain_balance (own row) | -5 to 5 % | 1.38 | 2.40 | 2.40 |
-| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.33 (40 samples) | | |
-| mismatch_corners (own row), nominal devices at 1.08 V | at most 2 % | 1.27 | 1.66 | 1.58 |
+| function_tt, kpd | 90 to 110 uA | 100.5 | | |
+| function, kpd | 80 to 120 uA | 100.5 | 101.3 | 102.3 |
+| function_ss_high_supply (own row), kpd at 1.32 V | 80 to 120 uA | | 100.1 | |
+| deadzone_up | 0.75 to 1.25 | 0.963 | 1.003 | 0.945 |
+| deadzone_dn | 0.75 to 1.25 | 0.951 | 0.961 | 0.960 |
+| deadzone_up_mismatch | 0.75 to 1.25 | 40 samples, 0.941 to 0.990 | | |
+| deadzone_dn_mismatch | 0.75 to 1.25 | 40 samples, 0.928 to 0.988 | | |
+| offset | -20 to 20 ps | 5.0 | -0.6 | -8.2 |
+| gain_balance (own row) | -5 to 5 % | 1.07 | 1.13 | 2.39 |
+| mismatch, mean + 3 sigma at 1.08 V | at most 6 % | 3.32 (40 samples) | | |
+| mismatch_corners (own row), nominal devices at 1.08 V | at most 2 % | 1.26 | 1.65 | 1.57 |
 | ripple | at most 3 mV | 0.14 | 0.12 | 0.17 |
 | ripple_kick (own row), the plan's budget for the switch kicks | at most 1 mV | 0.14 | 0.12 | 0.17 |
 | frequency | 120 of 120 cycles | 120 / 120 | 120 / 120 | 120 / 120 |
 | slip_release (own row) | 12 of 12 cycles | 12 / 12 | 12 / 12 | 12 / 12 |
 | slip_ss_high_supply (own row), FB 1 percent fast at 1.32 V | 12 of 12 cycles | | 12 | |
-| dummy_tracking_frequency (own row), peak DUMMY minus CPOUT | at most 50 mV | 35.5 / 35.3 | 37.3 / 37.6 | 37.2 / 35.5 |
-| testmode, test inputs from the controller | -3 to 3 % | -0.25 | -0.11 | -0.28 |
-| dummy_tracking_testmode (own row), peak DUMMY minus CPOUT | at most 50 mV | 41.8 | 46.6 | 41.2 |
+| dummy_tracking_frequency (own row), peak DUMMY minus CPOUT | at most 50 mV | 35.5 / 35.3 | 37.1 / 37.4 | 37.3 / 35.6 |
+| testmode, test inputs from the controller | -3 to 3 % | -0.27 | -0.12 | -0.29 |
+| dummy_tracking_testmode (own row), peak DUMMY minus CPOUT | at most 50 mV | 37.2 | 38.4 | 38.1 |
 | power | at most 500 uW | 347.0 | | |
-| ota_stability | at least 60 deg | 66.0 | 64.9 | 66.3 |
-| ota_range (own row), CPOUT at 0.40 and 0.68 V | at least 60 deg | 66.5 | 66.4 | 66.3 |
+| ota_stability, CPOUT on its network in normal operation and test mode | at least 60 deg | 66.4 | 63.4 | 64.5 |
+| ota_range (own row), CPOUT at 0.40 and 0.68 V | at least 60 deg | 66.3 | 65.2 | 63.7 |
 | startup | at most 2 us | 0.25 | 0.07 | 0.31 |
-| model, model against transistors at +50 ps | -10 to 10 % | -3.06 | -2.28 | -2.76 |
+| model, model against transistors at +50 ps | -10 to 10 % | -2.96 | -1.42 | -2.68 |
 | logic_bench, failed checks of the controller bench | 0 | 0 of 119 | | |
 | logic_reset, unknown outputs after reset (RTL and kit-mapped netlist) | 0 | 0 of 376 samples | | |
 | route, violations of the routed controller | 0 | 0 | | |
 | slack, worst of setup and hold at the slow and fast corners, 5 % derate | at least 0 ns | 0.097 | | |
-| core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 101.9 | 101.3 | 105.5 |
-| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.941 | 1.094 | 0.932 |
-| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.929 | 0.894 | 0.967 |
-| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.983 | 1.065 | 0.960 |
-| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.958 | 1.018 | 0.960 |
+| core_function, kpd of the core alone (enndz_core configuration, extracted) | 80 to 120 uA | 101.6 | 100.6 | 105.1 |
+| deadzone_2ps_up (stretch) | 0.75 to 1.25 | 0.951 | 0.996 | 0.938 |
+| deadzone_2ps_dn (stretch) | 0.75 to 1.25 | 0.959 | 0.963 | 0.955 |
+| deadzone_1v0_up (stretch) | 0.75 to 1.25 | 0.984 | 1.006 | 0.957 |
+| deadzone_1v0_dn (stretch) | 0.75 to 1.25 | 0.956 | 0.981 | 0.954 |
 
 The model row compares the real-number model, with parameters from block simulations of the extracted
 core at the same corner, against a transistor run. logic_bench and logic_reset run the controller and
@@ -80,19 +81,19 @@ flow; these four are judged once, at tt. The PFD state is set by a reset at the 
 The datasheet (doc/datasheet.rst) gives every row with its condition and the curves of the main figures.
 
 The loop, core and deadzone benches read the pump's gain by the same definition, kpd = (Q(+100 ps) -
-Q(-100 ps)) / 200 ps, at tt: 101.7 uA into VCTRL with the filter and the VCO load (loop), 101.9 uA
+Q(-100 ps)) / 200 ps, at tt: 100.5 uA into VCTRL with the filter and the VCO load (loop), 101.6 uA
 with VCTRL held behind the mux (core) and 101.2 uA in the deadzone bench, whose UP and DN gains over
-50 to 200 ps are 101.0 and 99.6 uA. The three agree within 0.7 percent. The loop bench holds
-each phase for four windows and reads the last. In its run at tt the four +100 ps windows read 9.16, 9.62, 9.63, 9.74
-fC and the four -100 ps windows -9.50, -10.32, -10.50, -10.59 fC, so the last window still moves by about 0.1 fC (0.5
-percent) as the filter's 10 pF shunt hands its charge on to the 100 pF through 8 kOhm.
+50 to 200 ps are 100.7 and 99.6 uA. The three agree within 1.1 percent. The loop bench holds each phase
+for four windows and reads the last, because the filter's 10 pF shunt hands its charge on to the 100 pF
+through 8 kOhm over a few windows.
 
 The OTA (ota_loop bench, pump and bias schematics as its load) draws 95 uA at tt (71 at
 ss_cold, 119 at ff_hot). With DUMMY 50 mV from CPOUT it sources at least 165 uA and sinks at
 least 173 uA over CPOUT from 0.40 to 0.68 V at every corner, against pump currents of 101 to 106 uA,
 and 404 (source) and 400 (sink) uA at 20 uA of bias at tt (signoff sim of the same bench at e9c1d34
-with the bias raised), so the drive scales with the bias. Its DC loop gain is 49.3
-to 64.9 dB. In the frequency bench DUMMY returns to within 3 mV of CPOUT 2.0 to 2.5 ns
+with the bias raised), so the drive scales with the bias. Read with every loop broken at its output
+drains and CPOUT on its network, its DC loop gain is 48.7 to 64.3 dB and its phase margin 63.4 to 69.5
+degrees in normal operation and 64.5 to 68.1 degrees in test mode at 0.55 V. In the frequency bench DUMMY returns to within 3 mV of CPOUT 2.0 to 2.5 ns
 after its peak where the run leaves a gap to return in, and leaving a test moves VCTRL by -3.6 to -3.1 mV in the testmode bench.
 
 The deadzone bench also prints the plan's budgets at the switches. On the extracted core, with VCTRL held
@@ -100,12 +101,12 @@ behind the mux:
 
 | budget | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PMOS / NMOS switch-node excursion, zero phase | 50 mV | 53 / 54 | 88 / 82 | 50 / 44 |
-| switch-gate edge, 10 to 90 percent | 30 ps | 53 | 71 | 46 |
-| overlap at the switch gates | at most 350 ps at ss_cold | 357 | 574 | 246 |
-| UP against DN pulse end over 2 to 200 ps | 5 ps | 6.0 | 3.3 | 9.8 |
-| UP against DN path skew | 5 ps | 0.2 | 5.9 | -2.0 |
-| UP / DN gain | within 5 % of each other | 101.0 / 99.6 uA | 99.4 / 97.0 uA | 105.7 / 103.2 uA |
+| PMOS / NMOS switch-node excursion, zero phase | 50 mV | 54 / 55 | 89 / 82 | 50 / 43 |
+| switch-gate edge, 10 to 90 percent | 30 ps | 52 | 71 | 46 |
+| overlap at the switch gates | at most 350 ps at ss_cold | 357 | 573 | 245 |
+| UP against DN pulse end over 2 to 200 ps | 5 ps | 6.0 | 3.4 | 9.9 |
+| UP against DN path skew | 5 ps | 0.3 | 6.0 | -1.9 |
+| UP / DN gain | within 5 % of each other | 100.7 / 99.6 uA | 98.4 / 97.3 uA | 105.3 / 102.8 uA |
 | DUMMY minus CPOUT between pulses | 3 mV | -0.18 | -0.18 | -0.65 |
 
 The pump current 100 ps after its edge is read at the meter behind the mux, where the loop gate and the
@@ -293,49 +294,111 @@ The testmode bench compiles the controller with a count of 8 in place of 64 (ben
 so each forced state lasts 8 periods and the bench stays within its CI time. The sequence on the pins is
 otherwise the controller's own, and the 64-cycle count is judged by the logic bench.
 
-Each bench's CPU time is read from its ngspice processes (their user and system time, sampled from
-/proc every second while they run) in two CI runs on clean clones, each on the machine of its session
-with the runs sharing eight cores: that of commit e9c1d34 and that of commit daf2464, on a faster
-machine. CPU is counted in units of one deadzone run at tt in the same CI run, which took 266 s in the
-first and 115 s in the second. The model bench's three decks are counted as its runs.
+### Simulator settings
 
-| bench | CPU seconds a run at tt, e9c1d34 | runs in CI | units in CI | CPU seconds a run at tt, daf2464 | runs in CI | units in CI |
+Each transient deck runs at the settings that keep its own figures within their accuracy of the same deck
+run ten times tighter (reltol, abstol, vntol, chgtol, the print step and the step limit each a tenth), at
+tt and ss_cold. Without a step limit ngspice takes the print step as the largest step, which set about a
+third of the deadzone deck's time points. Every setting was tried in runs of this session on the
+extracted core, on decks that `signoff sim` wrote at commit ccf7972, rerun with ngspice's rusage to count
+the transient iterations, which do not depend on the machine's load.
+
+The deadzone deck was judged on the charge of every window against a reference with reltol = 1e-6,
+abstol = 1e-13, vntol = 1e-7, chgtol = 1e-15 and a 5 ps step (the old deck ten times tighter, 257,404
+iterations at tt). That reference agrees within 0.0025 fC with the chosen deck's own tight rerun and
+within 0.004 fC with trapezoidal integration at reltol = 1e-5 and chgtol = 1e-16. The table gives the
+largest change of Q against it over the windows at 0, +-10 and +-50 to +-200 ps, then over the 2 ps
+windows, in fC. The limits are 0.05 and 0.01 fC. The iterations are those of the whole schedule at tt,
+before the phase runs were cut to end 1 ns after their last window.
+
+| integration | reltol | chgtol | step limit | iterations at tt | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| gear (before) | 1e-5 | 1e-14 | 50 ps | 57,887 | 0.050 / 0.032 | 0.119 / 0.094 | 0.047 / 0.005 |
+| gear | 1e-5 | 1e-14 | 0.5 ns | 46,906 | 0.051 / 0.031 | 0.130 / 0.093 | 0.037 / 0.008 |
+| gear | 1e-4 | 1e-14 | 0.5 ns | 23,177 | 0.298 / 0.180 | 0.828 / 0.545 | 0.218 / 0.018 |
+| gear, trtol = 1 | 1e-4 | 1e-14 | 0.5 ns | 40,510 | 0.056 / 0.036 | 0.173 / 0.181 | |
+| gear | 1e-4 | 1e-16 | 0.5 ns | 62,925 | 0.030 / 0.023 | 0.073 / 0.030 | |
+| trapezoidal | 1e-5 | 1e-14 | 0.5 ns | 35,396 | 0.028 / 0.021 | 0.110 / 0.049 | |
+| trapezoidal | 1e-4 | 1e-16 | 0.5 ns | 47,907 | 0.016 / 0.011 | 0.047 / 0.016 | 0.008 / 0.002 |
+| trapezoidal | 1e-4 | 1e-16 | 1 ns | 47,576 | 0.016 / 0.011 | 0.053 / 0.016 | |
+| trapezoidal | 1e-4 | 5e-17 | 0.5 ns | 51,417 | 0.014 / 0.011 | 0.036 / 0.014 | |
+| trapezoidal, trtol = 3 | 1e-4 | 1e-16 | 0.5 ns | 59,238 | 0.006 / 0.007 | 0.021 / 0.005 | |
+| trapezoidal | 7e-5 | 1e-16 | 0.5 ns | 52,726 | 0.011 / 0.012 | 0.027 / 0.016 | |
+| trapezoidal (chosen) | 5e-5 | 1e-16 | 0.5 ns | 57,508 | 0.007 / 0.007 | 0.028 / 0.007 | |
+| trapezoidal | 1e-5 | 1e-16 | 0.5 ns | 89,516 | 0.002 / 0.001 | 0.004 / 0.001 | |
+
+Gear at reltol = 1e-6 with chgtol = 1e-17 stopped with "timestep too small". The chosen deck at ff_hot
+is judged by make accuracy above. The same settings serve the core bench. The phase runs (deadzone,
+core, loop and the model's phase decks) now end 1 ns after their last window closes, where they ran a
+period and a half longer before, which takes 9 percent off the deadzone run.
+
+The other decks were judged on their own figures against their ten-times-tighter reruns. Each cell gives
+the figure of the old deck / the new deck / the new deck's tight rerun, and the iterations are at tt.
+
+| deck | old settings | new settings | figure | tt | ss_cold | iterations |
 |---|---|---|---|---|---|---|
-| deadzone | 266 | 46 | 44.0 | 115 | 46 | 44.9 |
-| frequency | 1074 and 1045 | 6 | 24.6 | 513 and 510 | 6 | 26.7 |
-| mismatch | 52 | 43 | 6.6 | 20 | 43 | 7.2 |
-| slip | 206 and 181 | 6 | 4.2 | 78 and 86 | 7 | 5.1 |
-| testmode | 293 | 3 | 3.3 | 142 | 3 | 3.8 |
-| model | 62 and 44 and 165 | 9 | 3.2 | 32 and 22 and 84 | 9 | 3.8 |
-| loop | 119 | 4 | 1.6 | 48 | 4 | 1.7 |
-| core | 98 | 3 | 1.1 | 42 | 3 | 1.1 |
-| ripple | 91 | 3 | 1.0 | 45 | 3 | 1.2 |
-| ripple (planted faults) |  | 3 | 0.8 | 44 | 3 | 1.2 |
-| startup | 29 | 3 | 0.3 | 15 | 3 | 0.4 |
-| loop (planted faults) |  | 1 | 0.3 | 43 | 1 | 0.4 |
-| ota_loop | 12 | 3 | 0.2 | 7 | 3 | 0.3 |
+| core | gear, reltol 1e-5, 50 ps | the deadzone deck's | kpd, uA | 101.90 / 101.60 / 101.55 | 101.35 / 100.62 / 100.49 | 15,744 / 15,580 |
+| loop | gear, reltol 1e-4, 50 ps | trapezoidal, chgtol 1e-16, 0.5 ns | kpd, uA | 101.58 / 100.50 / 100.45 | 104.72 / 101.32 / 101.20 | 20,831 / 30,087 |
+| ripple | 100 ps | 100 ps, limit 0.5 ns | ripple, mV | 0.1425 / 0.1425 / 0.1459 | 0.1217 / 0.1217 / 0.1128 | 19,944 / 16,264 |
+| startup | 1 ns | 1 ns, limit 5 ns | settling, us | 0.2493 / 0.2494 / 0.2497 | 0.0696 / 0.0700 / 0.0703 | 7,922 / 1,985 |
+| frequency | reltol 1e-4, 100 ps | reltol 5e-4, limit 0.5 ns | DUMMY peak, FB slow, mV | 35.54 / 35.54 / 35.60 | 37.27 / 37.13 / 37.37 | 274,693 / 137,377 |
+| slip | reltol 1e-4, 50 ps | reltol 1e-3, limit 0.5 ns | DUMMY peak, FB slow, mV | 33.41 / 33.77 / 33.41 | 35.43 / 35.65 / 35.43 | 40,564 / 17,249 |
+| mismatch | gear, 200 ps | trapezoidal, limit 0.3 ns | worst_pct | 1.273 / 1.263 / 1.266 | 1.665 / 1.653 / 1.658 | 9,477 / 6,394 |
+| testmode | gear, 100 ps | trapezoidal, limit 0.2 ns | DUMMY peak, mV | 41.81 / 41.80 / 41.80 | 46.60 / 46.60 / 46.60 | 64,222 / 40,710 |
+| model | gear, reltol 1e-5, 50 ps | trapezoidal, limit 1 ns | charge_error_pct | -3.06 / -2.87 / -2.52 | -2.28 / -1.57 / -1.39 | 71,267 / 40,302 |
 
-In the CI run of commit e9c1d34 the ngspice runs took 91.3 units in all, and the whole run (user and
-system time of `bash .ci/run`) 24625 s of CPU, or 92.6 units, in 66 minutes of wall time. A few other
-simulations shared the machine during part of that run. In the CI run of commit daf2464, with the machine
-to itself, the ngspice runs took 97.6 units and the whole run 11453 s, or 99.5 units, in 26 minutes 22
-seconds of wall time. Its seventh slip run is the row slip_ss_high_supply (0.8 units). Against the first
-run the deadzone runs took 2 percent more units, the frequency and mismatch runs 9 percent more, the
-testmode and model runs 15 and 19 percent more, and the short benches up to 45 percent more, although
-the decks are unchanged apart from the frequency and slip benches' shunt, which changed neither bench's
-CPU by more than 2 percent in runs made side by side. The speed of one deadzone run against the other
-benches moves from machine to machine, so two CI runs on different machines compare to within about 10
-percent. Both runs are over the 84 units of the CI run of the drawn core before the third review's
-repairs, by 10.2 and 18 percent, against the 10 percent that those repairs were allowed to add. Single
-runs before and after those repairs on the machine of the first run (signoff sim at tt, alongside other
-runs) took 262 and 268 s for the deadzone bench (the mux adds 2 percent), 79
-and 108 s for the loop bench (four windows a phase), 75 and 75 s for the core bench (reltol 1e-5 and one
-window a phase in place of 1e-4 and two), 1095 and 1136 s for the frequency bench and 155 and 175 s for
-the slip bench. The new rows add three nominal mismatch runs and the ota_loop bench's points at 0.40 and
-0.68 V, and the planted OTA fault now reruns the loop bench at tt alone, which saves two loop runs. A
-faster mismatch ramp (100 ns in place of 200 ns) would have saved about 40 percent of that bench, but it
-read 1.34 to 1.52 percent where the 200 ns ramp reads 0.59 to 0.61 percent with nominal devices, so it
-was dropped. The time of the same runs varies by up to 20 percent from one CI run to the next.
+The frequency and slip benches counted 120 of 120 and 12 of 12 cycles in every run, the old deck, the
+new one and the tight reruns, and the frequency bench's start phase moved by up to 1.9 ps against its
+tight rerun at ss_cold. The testmode bench's error_pct moved by less than 0.0001 points. The model's
+charge error moved by 0.5 and 0.9 points with the old deck against its tight rerun, and by 0.4 and 0.2
+with the new one. The deadzone, frequency, slip, mismatch, testmode and model searches ran before the test-mode
+capacitor was added to the mux, and the CI run of 047a09b includes it. ota_loop is an ac bench, and its tight rerun
+(tolerances a tenth, 400 points a decade) moved every margin by less than 0.011 degrees.
+
+With gear and a 0.5 ns limit alone the loop bench read 101.29 and 105.89 uA against 100.52 and
+101.40 uA from its tight rerun, and trapezoidal integration at reltol 5e-5 read 100.47 and 101.28 uA, so
+the old deck's 3.5 uA at ss_cold was its own error. The ripple bench's power moved by less than 0.1
+percent in every run.
+
+Each changed deck was compared with its deck of commit 1eada4d in runs made side by side at tt: the decks
+that `signoff sim` wrote from both trees, rerun together by hand with ngspice's rusage, or, for the
+frequency, slip, mismatch, testmode and model decks, the runs of the settings search. Transient
+iterations do not depend on the machine's load, and CPU time moves by up to 1.5 times with it. CI's CPU
+is projected from these ratios and the units of the CI run of commit daf2464, whose decks differ from
+those of 1eada4d only by the frequency and slip benches' shunt (which moved neither bench's CPU by more
+than 2 percent). A unit is one deadzone run at tt in the same CI run (115 s in that of daf2464). The
+model bench's three decks are counted together.
+
+| bench | CPU a run at tt, old / new | transient iterations at tt, old / new | runs in CI | units in CI, daf2464 | projected units | units in CI, 047a09b |
+|---|---|---|---|---|---|---|
+| deadzone | 130.2 / 119.6 s | 57,887 / 53,209 | 46 | 44.9 | 41.3 | 44.1 |
+| frequency | 554 and 560 / 270 and 275 s | 274,693 and 273,401 / 137,377 and 137,509 | 6 | 26.7 | 13.4 | 11.8 |
+| mismatch | 22.5 / 15.6 s | 9,477 / 6,394 | 43 | 7.2 | 4.9 | 4.7 |
+| slip | 105 and 100 / 48 and 47 s | 40,564 and 42,061 / 17,249 and 17,734 | 7 | 5.1 | 2.2 | 2.3 |
+| testmode | 194 / 111 s | 64,222 / 40,710 | 3 | 3.8 | 2.4 | 2.2 |
+| model | 180 / 82 s | 71,267 / 40,302 | 9 | 3.8 | 2.2 | 1.7 |
+| loop | 57.8 / 71.5 s | 23,526 / 30,087 | 4 | 1.7 | 2.2 | 2.2 |
+| core | 46.1 / 37.0 s | 20,103 / 15,580 | 3 | 1.1 | 0.9 | 0.9 |
+| ripple | 48.3 / 40.1 s | 20,061 / 16,264 | 3 | 1.2 | 1.0 | 0.9 |
+| ripple (planted faults) | | | 3 | 1.2 | 1.0 | 0.9 |
+| startup | 15.4 / 4.5 s | 7,922 / 1,985 | 3 | 0.4 | 0.1 | 0.1 |
+| loop (planted fault) | | | 1 | 0.4 | 0.5 | 0.5 |
+| ota_loop | 8.3 / 25.0 s | ac analyses only | 3 | 0.3 | 0.9 | 0.6 |
+
+The projection comes to 74.9 units (73.0 in ngspice and 1.9 in the rest of CI), or 75 percent of the 99.5 units of the CI run of daf2464,
+against the 70 percent asked for. The deadzone bench is 45 percent of CI, and its accurate deck costs
+about what the old one did: the saving there is the shorter run alone. A sample run that leaves out the
++-2 ps windows (12 in place of 14, which no sample row reads) took 12.8 percent fewer iterations in three
+samples at tt, with ratio_up and ratio_dn within 0.003 of the whole schedule, but the locked sample rows
+read the deadzone bench, so that run is not in CI and not in the projection.
+
+The CI run of commit 047a09b took 10,125 s of CPU (user and system time of `bash .ci/run`) and 47
+minutes 51 seconds of wall time on eight cores, which other simulations shared for its first half, so
+its deadzone unit was 136 s against 115 s in the CI run of daf2464 on the same machine. Its ngspice runs
+took 72.7 units and the whole run 74.4 units, 75 percent of the 99.5 units of daf2464. The loop bench
+costs 28 percent more iterations, because its old deck read kpd 3.5 uA high at ss_cold, and the
+ota_loop bench three times its old CPU, because it now runs every point in both modes on a copy of the
+deck with the buffer's drains apart.
 
 The in-cycle ripple of a window is its peak-to-peak after the straight line between its first and last
 values is removed, so the slow settling of the filter is not counted. The measurement package is tested
@@ -351,8 +414,8 @@ the named item to fail there. Each patch begins by saying that it is a deliberat
 | tests/faults/layout_swapped_gate_wires.patch | the PMOS switch pair's gate wires exchanged in the layout script | LVS of the enndz_core configuration |
 | tests/faults/ctrl_count_63.patch | the controller ends a test one cycle early, after 63 periods or pulses | logic_bench row |
 
-Every row of the specification is built and met. The budgets of the plan that are still missed, and the
-deadzone deck's accuracy at ss_cold, are listed in signoff/pending, which CI prints. The review of the
+Every row of the specification is built and met. The budgets of the plan that are still missed are
+listed in signoff/pending, which CI prints. The review of the
 plan and the test or run that covers each fault are kept in the Design review document, the design
 failures met on the way, with the attempts on the missed budgets, in Design failures, the model in
 Real-number model, and the IP's reference manual in the Datasheet (all under doc/).
