@@ -14,7 +14,8 @@ gates after the drivers, so a reset cannot end before both switch pairs are full
 is sensed by its own restoring stage ahead of a reset gate that is symmetric in its inputs, so the end
 of the pulses does not move with the separation of the edges. A keeper latch per side holds an edge
 that arrives while its flip-flop is still set or in reset, so a cycle slip never gives a cycle of the
-wrong sign.
+wrong sign. The held edge is pumped in the next cycle, so after a slip the charge follows the phase error
+plus that period until FB has made it up.
 
 Block diagram
 -------------
@@ -79,8 +80,11 @@ Pins
      - input
      - clocks the DN flip-flop from REF instead of FB
 
-The four test inputs are low in normal operation. They are driven by the test controller described
-below.
+The four test inputs are low in normal operation and are driven by the test controller described below.
+After power-up both holds must be asserted, with the controller's rst_n held low, until VDD is within its
+range and REF runs. Without this the PFD can start with a flip-flop and its keeper set, where it pumps
+nearly a whole period every cycle until FB has gained or lost a period, or with both keepers set, where
+UP and DN stay on together and the charge no longer follows the phase until both holds are asserted.
 
 Operating conditions
 --------------------
@@ -473,8 +477,9 @@ bench's IREF source resistance (5 MOhm), which the mirror multiplies by ten.
 Referred to the PFD input, the pump contributes about S_i x (t_on / T) / (Icp / 2 pi)^2, with t_on the
 overlap of the zero-phase pulses. With the tt figures (23.2 pA/sqrt(Hz) at 1 MHz, t_on = 366 ps,
 T = 25 ns, Icp = 100 uA) this is 3.1e-14 rad^2/Hz, or -138 dBc/Hz, which the divide by 60 raises to
-about -103 dBc/Hz in band at 2.4 GHz. The estimate ignores the cyclostationary shape of the noise and the
-flicker corner of the switches, and it is not a measured figure.
+about -103 dBc/Hz at 1 MHz offset at 2.4 GHz. At lower offsets the flicker noise of the 10 kHz column
+raises it. The estimate ignores the cyclostationary shape of the noise and the flicker corner of the
+switches, and it is not a measured figure.
 
 Test modes and the test controller
 ----------------------------------
@@ -513,7 +518,8 @@ through sg13g2_buf_1.
      - high from start until the holds are released again, and during reset
 
 In its idle state every output is low and the PFD works normally. While rst_n is low both holds are
-asserted. A start with a mode other than normal, sampled on a rising REF edge, runs the following
+asserted. Holding rst_n low until the supply is up and REF runs gives the PFD the clear that it needs
+after power-up. A start with a mode other than normal, sampled on a rising REF edge, runs the following
 sequence. Times are in REF periods T from the first rising edge that pumps.
 
 .. list-table::

@@ -9,7 +9,7 @@ from decks of ideal sources for the measurement package. Rows A1 to A10 come fro
 it was revised after those runs. Rows C1 to C9 come from a rerun of the drawn core from a clean clone, a
 reading of its netlists and benches, and raw files that ngspice wrote for the measurement package.
 Rows D1 and D2 come from a further clean-clone rerun with the class-AB OTA and the mux in the benches,
-with probe decks run beside it.
+with probe decks run beside it. Row E1 comes from runs that started the PFD from its operating point.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +326,9 @@ with probe decks run beside it.
      - ota_loop breaks every loop at the buffer's output drains, with CPOUT on the mux, filter and pad in
        both modes, and a 5 pF capacitor switched onto CPOUT in test mode restores the margin.
      - ota_stability and ota_range rows, both modes, idle, sourcing and sinking at 0.40, 0.55 and 0.68 V
+   * - E1
+     - Started without both holds, the PFD can keep a flip-flop and keeper set, pumping nearly a period
+       a cycle, or both keepers set with UP and DN on.
+     - serious
+     - Both holds asserted after power-up (datasheet, Pins).
+     - startup bench, holds asserted through the ramp

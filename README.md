@@ -7,7 +7,8 @@ proportional to the phase error down to 10 ps. The pump sources never turn off: 
 100 uA between the output and a dummy node that an OTA holds at the output voltage. The reset of the
 PFD is taken from the switch gates, after the drivers, so a reset can never end before both switch
 pairs are fully on, and a keeper per side holds an edge that arrives while its flip-flop is still
-busy, so a cycle slip never gives a cycle of the wrong sign.
+busy, so a cycle slip never gives a cycle of the wrong sign. The held edge is pumped in the next
+cycle, so after a slip the charge follows the phase error plus that period until FB has made it up.
 
 ```
             +-----------------------------------------------+
@@ -231,8 +232,9 @@ measures LU.b and the wide-line spacing rules on the GDS on its own (`make rules
 | HOLD_UP, HOLD_DN | input | hold the UP or DN flip-flop and its keeper cleared |
 | FB_SEL | input | clocks the DN flip-flop from REF instead of FB |
 
-The test inputs are low in normal operation. Forced UP is HOLD_DN alone, forced DN is HOLD_UP with
-FB_SEL, and overlapped pulses are FB_SEL alone. A test is entered and left with both holds asserted
+The test inputs are low in normal operation. After power-up both holds must be asserted, with the
+controller's rst_n held low, until VDD is within its range and REF runs. Forced UP is HOLD_DN alone,
+forced DN is HOLD_UP with FB_SEL, and overlapped pulses are FB_SEL alone. A test is entered and left with both holds asserted
 around the change of TEST, and the holds are released on a falling REF edge.
 
 ## Using the project
