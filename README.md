@@ -234,8 +234,8 @@ measures LU.b and the wide-line spacing rules on the GDS on its own (`make rules
 
 The test inputs are low in normal operation. After power-up both holds must be asserted, with the
 controller's rst_n held low, until VDD is within its range and REF runs. Forced UP is HOLD_DN alone,
-forced DN is HOLD_UP with FB_SEL, and overlapped pulses are FB_SEL alone. A test is entered and left with both holds asserted
-around the change of TEST, and the holds are released on a falling REF edge.
+forced DN is HOLD_UP with FB_SEL, and overlapped pulses are FB_SEL alone. A test is entered and left
+with both holds asserted around the change of TEST, and the holds are released on a falling REF edge.
 
 ## Using the project
 
